@@ -24,10 +24,14 @@ for config in signoff/*.toml; do
     name=$(basename "$config" .toml)
     echo "test: signoff run $config"
     start=$(date +%s)
+    scripts/cpu_watch.sh "build/signoff/$name" > "build/cpu_$name.txt" &
+    watch=$!
     signoff run "$config" 2>&1 | tee "build/signoff_$name.log"
     status=${PIPESTATUS[0]}
+    kill "$watch" 2>/dev/null
+    wait "$watch" 2>/dev/null
     echo "test: signoff $name took $(( $(date +%s) - start )) s, exit $status"
-    scripts/bench_times.sh "build/signoff/$name" || true
+    scripts/bench_times.sh "build/signoff/$name" "build/cpu_$name.txt" || true
     if [ "$status" -eq 0 ]; then
         passed=$((passed + 1))
     else
