@@ -44,32 +44,33 @@ wrdata bp_code32.txt h
 let peak = vecmax(abs(h))
 echo "bp: code 32 peak gain $&peak"
 
-* run code 8, where calibration lands at ff_cold
-echo "bp: code 8"
+* run code 11, where calibration lands at ff_cold
+echo "bp: code 11"
 alterparam b5=0
 alterparam b3=1
-reset
-ac dec 200 10k 1meg
-set wr_singlescale
-set wr_vecnames
-let h = v(out)/v(src)
-wrdata bp_code8.txt h
-let peak = vecmax(abs(h))
-echo "bp: code 8 peak gain $&peak"
-
-* run code 46, where calibration lands at ss_hot
-echo "bp: code 46"
-alterparam b5=1
-alterparam b3=1
-alterparam b2=1
 alterparam b1=1
+alterparam b0=1
 reset
 ac dec 200 10k 1meg
 set wr_singlescale
 set wr_vecnames
 let h = v(out)/v(src)
-wrdata bp_code46.txt h
+wrdata bp_code11.txt h
 let peak = vecmax(abs(h))
-echo "bp: code 46 peak gain $&peak"
+echo "bp: code 11 peak gain $&peak"
+
+* run code 51, where calibration lands at ss_hot
+echo "bp: code 51"
+alterparam b5=1
+alterparam b4=1
+alterparam b3=0
+reset
+ac dec 200 10k 1meg
+set wr_singlescale
+set wr_vecnames
+let h = v(out)/v(src)
+wrdata bp_code51.txt h
+let peak = vecmax(abs(h))
+echo "bp: code 51 peak gain $&peak"
 .endc
 .end

@@ -12,8 +12,8 @@ xw_thr t_thr 0 cparasitic C=10f
 * ramp node: 2 pF unit, 0.1 mV/us from 4 mV under the tap
 * The 100 kOhm feed lets the node recover between strobes, which come every 1 us here and
 * every 12 us in calibration.
-* the t_thr tap sits at unit 429 of 640 (xschem/rstring.tcl)
-.param vthr_nom={vdd*429/640}
+* the t_thr tap sits at unit 443 of 640 (xschem/rstring.tcl)
+.param vthr_nom={vdd*443/640}
 vramp ramp 0 pwl(0 {vthr_nom-4m} 10u {vthr_nom-4m} 90u {vthr_nom+4m})
 rramp ramp z 100k
 xcz z 0 cap_cmim w=36.5e-6 l=36.5e-6 m=1

@@ -33,9 +33,9 @@ against the first cut of the circuit.
      - blocks f0 at corners
      - The auto-zero starts the ramp at the balance point, which leaves only
        the ratiometric sag Rs/(2A). If A moves by more than 20% over the
-       corners, the replica output is cascoded. In the first cut A moves
-       from 309 (tt) to 93 (ff_hot) and the output is not cascoded yet;
-       f0_calibrated is open at ff_hot and ff_cold (see signoff/pending).
+       corners, the replica output is cascoded. In the first cut A moved
+       from 309 (tt) to 93 (ff_hot); every pair of the VDTA cell now has a
+       cascode on ref, and f0_calibrated is met at the five corners.
      - f0_calibrated at five corners; replica bench at every corner
    * - R3
      - With dV one string unit, t_thr moves f0 in 5% steps, so the sag and
@@ -137,3 +137,134 @@ against the first cut of the circuit.
        gives. The idd average starts at the same time, about four filter
        time constants after done.
      - filter_after_done (cal bench); idd
+
+Review of the first cut
+-----------------------
+
+The landed first cut was reviewed next: its netlists, one calibration
+waveform at tt, the CI run of its last commit and the open items. Cases C1
+to C6 come from that review. Cases D1 to D4 come from a review of the
+redesign direction for corners, mismatch and layout, worked by hand against
+the first cut's figures before any of it was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - Twelve samples at tt give a calibrated f0 of 93.6 to 110.8 kHz
+       (sigma 4.9%), three outside 95 to 105 kHz. The S stage's x+ passes a
+       PMOS, a PMOS and an NMOS mirror of 1 to 3 um2 in weak inversion. For
+       a plain mirror, lag at f0 times squared current error is fixed by the
+       branch current, so at 90 to 180 nA no sizing gives 1% error for under
+       a degree of lag.
+     - blocks f0_calibrated_mismatch
+     - Open. The spread is split by device group with the kit's per-instance
+       mm_ok (design notes). The fix is by topology and current: rppd source
+       degeneration, fewer mirrors in series on the f0 path, and current
+       moved into the stages that set f0, within supply_current.
+     - f0_calibrated_mismatch; bp with 12 samples at a fixed code
+   * - C2
+     - The calibrated f0 follows the corner: 107.45 kHz at ff_hot,
+       105.95 kHz at ff_cold, 97.17 kHz at ss_cold. The replica's z carries
+       a far larger share of capacitance that is not MIM than a filter node,
+       its ramp bends where the stage's gain falls (309 at tt, 93 at
+       ff_hot), and the S path does not enter the replica.
+     - blocks f0_calibrated
+     - Fixed in part. Diagnostic runs split the error (design notes). Its
+       largest cause was a fourth one: the ramp on z coupled into the held n
+       node through the F pair's input device. Every pair's top device is now
+       a cascode with its gate on ref, the DAC is recentred and t_thr is
+       placed again. The calibrated f0 is 96.42 to 103.12 kHz at the five
+       corners. The S-stage mirror gains and the capacitance on z that is
+       not MIM remain, so the 2% stretch row is met at tt alone.
+     - f0_calibrated at five corners
+   * - C3
+     - ff_cold lands on code 4, exactly the function_corners bar. The filter
+       there needs about code 0 for 100 kHz and ss_hot about code 46, so a
+       mismatch sample at ff_cold can end the search at 0 with fail.
+     - blocks function at a corner under mismatch
+     - Fixed. N0 is 43 with the DAC finger 1.12u against the reference's
+       1u, so codes 8 to 55 span 1.92 in current. The corners land on codes
+       11 (ff_cold) to 51 (ss_hot), and the bp bench runs codes 11, 32 and
+       51.
+     - function_corners; cal at five corners
+   * - C4
+     - CI took 79 minutes, 60 of them in idd, with the gate-level logic at
+       reltol 1e-5 and a 5 ns step. On a 2-core machine the same CI would
+       pass the 120 minutes allowed.
+     - blocks landing
+     - Fixed. idd is two runs: the analog circuit with the logic
+       co-simulated, then the logic alone as kit cells on transistors,
+       driven by the comparator decisions that the first run recorded. Their
+       supply currents add after done. The cal transient's largest internal
+       step is 100 ns. CI prints each bench's wall and CPU minutes.
+     - supply_current (idd); CI's bench times
+   * - C5
+     - Under mismatch one sample reaches Q 6.03 and 2.66 dB of gain at its
+       landed code. The rows judge Q and gain at five corners only, and a
+       redesign for C1 must not raise Q's sensitivity.
+     - watch
+     - Open. With the cascoded pairs the twelve samples give Q 4.66 to 6.15
+       and 0.16 to 2.60 dB at their landed codes (design notes), and sample 7
+       is outside both rows' limits. The S-stage mirrors carry nearly all of
+       Q's spread, so their redesign must narrow it.
+     - cal with 12 samples
+   * - C6
+     - The drawn core needs its own configuration of kind analog, and every
+       configuration must include a locked limits file of its own name.
+     - blocks the drawn core's check
+     - Open until the core is drawn. signoff/core.limits.toml holds kind
+       analog, the kit and the five corners; signoff/core.toml is to add the
+       core's own row.
+     - signoff run on signoff/core.toml
+   * - D1
+     - A replica of four F-stage units on four 2 pF units keeps most of its
+       fixed capacitance: about 0.54 pF of drain and gate load a cell, so
+       about 24% of 8 pF against 7% on a filter node, leaving about 1.7% of
+       capacitor-corner error.
+     - blocks f0_calibrated at the passive corners
+     - Direction changed. The replica must match the filter's fixed
+       capacitance per pF of MIM. One cell at four times the tail on four
+       units gives about 10%, but moves the pair's inversion level from
+       about 0.2 toward 0.7; its gm/I shift over the corners must be shown
+       small. Chosen by runs.
+     - f0_calibrated at five corners; replica bench
+   * - D2
+     - Recentring alone cannot give 8 codes at both ends. f0 goes as the
+       tail current to the power 0.88 at ff_cold, so ff_cold to ss_hot needs
+       1.84 in current, while codes 8 to 55 with N0 near 55 span only 1.74.
+     - blocks function_corners margin
+     - Direction changed. N0 near 47 with the unit about 1% larger (codes 8
+       to 55 span 1.86). A seventh bit would take the search to 89 clocks.
+       Runs then set N0 to 43 with a unit 12% larger (codes 8 to 55 span
+       1.92), since the landings needed about 1.77.
+     - function_corners; cal at five corners
+   * - D3
+     - The mirror product first lacked a factor of 4 (the pair carries root 2
+       of A_VT, and both gates sit on the node): at 180 nA, 1% costs about
+       4.7 degrees on a PMOS mirror and 14.6 on an NMOS one. Degenerating the
+       NMOS mirror to 1% needs about 0.5 to 0.6 V of IR, which a drain at vcm
+       (0.54 V at 1.08 V) cannot give.
+     - blocks the 1% goal
+     - Direction changed. The 1.5% aim with 0.1 to 0.2 V of IR (1 + gm R
+       near 5); the 1% goal only with the NMOS mirror off the f0 path.
+       Headroom is checked at ss_cold with wcs rppd at the highest landed
+       code.
+     - f0_calibrated_mismatch; headroom run at ss_cold
+   * - D4
+     - A degenerated mirror's extra lag is R times the gate's oxide
+       capacitance, so it tracks the series lead over codes but not over
+       corners: oxide moves about 4% and MIM about 10%, so about 15% of the
+       cancelled lag stays (0.5 degrees at ff for 3.2 degrees cancelled,
+       about +3% in Q).
+     - loses Q margin
+     - Direction changed. The cancelled lag is kept near 2 degrees or less,
+       the lead is sized from the gate-to-bulk capacitance, and 15% of it
+       is counted in the Q budget.
+     - q_untrimmed and bp_gain at five corners

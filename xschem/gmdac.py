@@ -38,26 +38,30 @@ mos("n", x0 + 600, y0 - 40, "MB3", "pc", "ibias", "pcs", "vss", "1u", "10u", 1)
 mos("n", x0 + 600, y0 + 40, "MB4", "pcs", "ibias", "vss", "vss", "1u", "10u", 1)
 note(x0 + 640, y0 + 80, "stacked: about ibias/40 for the cascode bias")
 mos("p", x0 + 300, y0 - 200, "MPD", "pd", "pd", "vdd", "vdd", "5u", "10u", 5)
-note(x0 + 340, y0 - 240, "5 fingers: LSB near 6.4 nA, so unit tails are 72 nA at code 24")
+note(x0 + 340, y0 - 240, "5 fingers: LSB near 7.2 nA, so unit tails are 69 nA at code 24")
 mos("p", x0 + 600, y0 - 280, "MPX", "px", "px", "vdd", "vdd", "1u", "10u", 1)
 mos("p", x0 + 600, y0 - 180, "MPY", "pc", "pc", "px", "vdd", "1u", "10u", 1)
 note(x0 + 640, y0 - 320, "two diodes: pc about 2 Vsg below vdd, bits keep 0.3 V or more")
 
 # fixed part and binary bits, cascoded and steered
+# The DAC finger is 1.12u against MPD's 1u, so that N0 = 43 and codes 8 to 55 span the gm/C corners.
 x1, y1 = 1000, -200
-mos("p", x1, y1, "MPF", "sf", "pd", "vdd", "vdd", "55u", "10u", 55)
-mos("p", x1, y1 + 100, "MCF", "vt", "pc", "sf", "vdd", "55u", "2u", 55)
-note(x1 + 40, y1 - 40, "N0 = 55 units of 1u x 10u, always on")
+fixed = 43
+finger = 1.12
+width = lambda fingers: f"{round(fingers * finger, 4):g}u"
+mos("p", x1, y1, "MPF", "sf", "pd", "vdd", "vdd", width(fixed), "10u", fixed)
+mos("p", x1, y1 + 100, "MCF", "vt", "pc", "sf", "vdd", width(fixed), "2u", fixed)
+note(x1 + 40, y1 - 40, f"N0 = {fixed} units of {finger}u x 10u, always on")
 for k in range(6):
     x = x1 + 300 * (k + 1)
-    w = f"{2 ** k}u"
+    w = width(2 ** k)
     mos("p", x, y1, f"MP{k}", f"sb{k}", "pd", "vdd", "vdd", w, "10u", 2 ** k)
     mos("p", x, y1 + 100, f"MC{k}", f"db{k}", "pc", f"sb{k}", "vdd", w, "2u", 2 ** k)
     mos("n", x, y1 + 240, f"MSW{k}", f"db{k}", f"code{k}", "vt", "vss", "0.3u", "0.13u", 1)
     mos("n", x, y1 + 340, f"MDU{k}", f"db{k}", f"codeb{k}", "dump", "vss", "0.3u", "0.13u", 1)
     mos("n", x, y1 + 480, f"MIN{k}", f"codeb{k}", f"code{k}", "vss", "vss", "0.3u", "0.13u", 1)
     mos("p", x, y1 + 560, f"MIP{k}", f"codeb{k}", f"code{k}", "vdd", "vdd", "0.3u", "0.13u", 1)
-note(x1 + 340, y1 - 40, "bit k: 2^k fingers of the same 1u x 10u unit")
+note(x1 + 340, y1 - 40, f"bit k: 2^k fingers of the same {finger}u x 10u unit")
 note(x1 + 340, y1 + 140, "cascodes keep the drain steps off pd")
 note(x1 + 340, y1 + 380, "steered to dump when off, so no drain swings to vdd")
 mos("n", x1, y1 + 340, "MDD", "dump", "dump", "vss", "vss", "0.7u", "10u", 1)

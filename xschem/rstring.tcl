@@ -7,7 +7,7 @@
 set units 640
 set cm_unit 320
 set step_unit 328
-set thr_unit [expr {$argc > 0 ? [lindex $argv 0] : 429}]
+set thr_unit [expr {$argc > 0 ? [lindex $argv 0] : 443}]
 set width 1.5u
 set length 5.2u
 set coarse_length 87.25u

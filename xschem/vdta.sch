@@ -31,19 +31,19 @@ C {lab_pin.sym} 280 0 0 0 {name=l6 lab=fd}
 C {lab_pin.sym} 320 -30 0 0 {name=l7 lab=vdd}
 C {lab_pin.sym} 320 0 0 0 {name=l8 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MF1 l=1.5u w=30u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {self-cascode top, W/L 10 times the bottom} 40 240 0 0 0.2 0.2 {}
+T {cascode on ref, W/L 10 times the bottom} 40 240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 170 0 0 {name=l9 lab=fd}
-C {lab_pin.sym} -20 200 0 0 {name=l10 lab=p}
+C {lab_pin.sym} -20 200 0 0 {name=l10 lab=ref}
 C {lab_pin.sym} 20 230 0 0 {name=l11 lab=fm1}
 C {lab_pin.sym} 20 200 0 0 {name=l12 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=MF2 l=1.5u w=30u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {matches MF1} 340 240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 170 0 0 {name=l13 lab=z}
-C {lab_pin.sym} 280 200 0 0 {name=l14 lab=n}
+C {lab_pin.sym} 280 200 0 0 {name=l14 lab=ref}
 C {lab_pin.sym} 320 230 0 0 {name=l15 lab=fm2}
 C {lab_pin.sym} 320 200 0 0 {name=l16 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MF1B l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {self-cascode bottom sets gm, near weak inversion} 40 440 0 0 0.2 0.2 {}
+T {input device sets gm, near weak inversion} 40 440 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 370 0 0 {name=l17 lab=fm1}
 C {lab_pin.sym} -20 400 0 0 {name=l18 lab=p}
 C {lab_pin.sym} 20 430 0 0 {name=l19 lab=tf}
@@ -69,9 +69,9 @@ C {lab_pin.sym} 980 0 0 0 {name=l30 lab=sd4}
 C {lab_pin.sym} 1020 -30 0 0 {name=l31 lab=vdd}
 C {lab_pin.sym} 1020 0 0 0 {name=l32 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 200 0 0 {name=MS3 l=1.5u w=30u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {same pair as the F stage} 740 240 0 0 0.2 0.2 {}
+T {same pair as the F stage, cascode on ref} 740 240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 720 170 0 0 {name=l33 lab=sd3}
-C {lab_pin.sym} 680 200 0 0 {name=l34 lab=z}
+C {lab_pin.sym} 680 200 0 0 {name=l34 lab=ref}
 C {lab_pin.sym} 720 230 0 0 {name=l35 lab=sm3}
 C {lab_pin.sym} 720 200 0 0 {name=l36 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 200 0 0 {name=MS4 l=1.5u w=30u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -81,7 +81,7 @@ C {lab_pin.sym} 980 200 0 0 {name=l38 lab=ref}
 C {lab_pin.sym} 1020 230 0 0 {name=l39 lab=sm4}
 C {lab_pin.sym} 1020 200 0 0 {name=l40 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 400 0 0 {name=MS3B l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {self-cascode bottom} 740 440 0 0 0.2 0.2 {}
+T {input device} 740 440 0 0 0.2 0.2 {}
 C {lab_pin.sym} 720 370 0 0 {name=l41 lab=sm3}
 C {lab_pin.sym} 680 400 0 0 {name=l42 lab=z}
 C {lab_pin.sym} 720 430 0 0 {name=l43 lab=ts}

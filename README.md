@@ -26,24 +26,24 @@ The filter is the four-input, single-output voltage-mode biquad made of three vo
 
 ## Results
 
-All figures are from the schematic: no layout is drawn yet. Each comes from `signoff sim signoff/poltune.toml BENCH --corner CORNER` of the bench named, run on 24 and 25 December 2026 on the sources of this commit; CI's `signoff run` repeats them. Open rows are listed, with their reasons, in signoff/pending.
+All figures are from the schematic: no layout is drawn yet. Each comes from `signoff sim signoff/poltune.toml BENCH --corner CORNER` of the bench named, run on 25 December 2026 on the circuit of this commit. CI's `signoff run` repeats them. Open rows are listed, with their reasons, in signoff/pending.
 
 | Row | Limit | Value | Where | Corners | Bench |
 |---|---|---|---|---|---|
-| f0_calibrated | 95 to 105 kHz | 97.17 (ss_cold), 98.43 (ss_hot), 101.33 (tt), 105.95 (ff_cold), 107.45 kHz (ff_hot): **open**, missed at ff_cold and ff_hot | schematic | all five | cal |
-| f0_calibrated_mismatch | 95 to 105 kHz, 12 samples | 93.6 to 110.8 kHz, sigma 4.9 kHz, 3 of 12 outside: **open** | schematic | tt | cal, 12 samples |
-| q_untrimmed | 4 to 6 | 4.55 to 5.26 at codes 8, 32 and 46 | schematic | all five | bp |
-| bp_gain | -2 to 2 dB | 0.38 to 1.42 dB at codes 8, 32 and 46 | schematic | all five | bp |
+| f0_calibrated | 95 to 105 kHz | 96.42 (ss_cold), 97.84 (ss_hot), 100.12 (tt), 102.11 (ff_cold), 103.12 kHz (ff_hot) | schematic | all five | cal |
+| f0_calibrated_mismatch | 95 to 105 kHz, 12 samples | 92.3 to 107.4 kHz, sigma 4.38 kHz, 3 of 12 outside: **open** | schematic | tt | cal, 12 samples |
+| q_untrimmed | 4 to 6 | 4.73 to 5.26 at codes 11, 32 and 51 | schematic | all five | bp |
+| bp_gain | -2 to 2 dB | 0.46 to 1.27 dB at codes 11, 32 and 51 | schematic | all five | bp |
 | cal_cycles | at most 80 | 78 | schematic, logic co-simulated | all five | cal |
-| supply_current | at most 8 uA | 5.94 uA, 66 us after done | schematic, logic as kit cells on transistors | tt | idd |
-| output_noise | at most 300 uV | 224 (ss_cold) to 278 uV (ff_hot) | schematic | all five | noise |
-| function_typical | 95 to 105 kHz | 101.33 kHz, code 20 | schematic | tt | cal |
-| function_corners | at least 4 codes inside the range | 4 (ff_cold, code 4) to 25 | schematic | all five | cal |
-| stability | at least 60 degrees | out loop 78.0 (ff_cold) to 80.6; replica auto-zero loop 88.5 to 90.2 | schematic | all five | stab |
+| supply_current | at most 8 uA | 6.057 uA: analog 5.944 uA from 66 us after done, logic 0.113 uA from 5 us after done | schematic, logic as kit cells on transistors in a run of its own | tt | idd |
+| output_noise | at most 300 uV | 237.5 (ss_cold) to 292.5 uV (ff_hot) | schematic | all five | noise |
+| function_typical | 95 to 105 kHz | 100.12 kHz, code 27 | schematic | tt | cal |
+| function_corners | at least 4 codes inside the range | 11 (ff_cold, code 11) to 31 (ss_cold) | schematic | all five | cal |
+| stability | at least 60 degrees | out loop 70.1 (ff_cold) to 74.0; replica auto-zero loop 88.7 to 90.2 | schematic | all five | stab |
 | model_agreement, logic_bench, logic_reset, flow_violations, flow_setup_slack, flow_hold_slack | see the specification | not built yet: **open** | | | |
-| thd_stretch (stretch) | at most 1% | 0.12% | schematic | tt | thd |
-| f0_calibrated_2pct_stretch (stretch) | 98 to 102 kHz | met at tt and ss_hot, missed at ss_cold, ff_hot and ff_cold | schematic | all five | cal |
-| filter_after_done (the project's own) | tone within 5% of its AC amplitude after done | 0.11 to 1.02% | schematic | all five | cal |
+| thd_stretch (stretch) | at most 1% | 0.17% | schematic | tt | thd |
+| f0_calibrated_2pct_stretch (stretch) | 98 to 102 kHz | met at tt, missed at ss_cold, ss_hot, ff_cold and ff_hot | schematic | all five | cal |
+| filter_after_done (the project's own) | tone within 5% of its AC amplitude after done | 0.29 (ss_hot) to 1.31% (ff_hot) | schematic | all five | cal |
 
 ## Ports
 
@@ -62,6 +62,8 @@ All figures are from the schematic: no layout is drawn yet. Each comes from `sig
 
 Hold rst_n low while the supply ramps, and release it only once ibias and clk are valid. Without a clock the filter stays at the reset code.
 
+The output at out is not valid from reset release until about 66 us after done. During the search the filter tails are held off the DAC's gate line on their own gate capacitance, and they droop by up to 23% at ff_hot (gmdac bench). They rejoin the line at done, and the filter then settles within about four of its time constants, the time that the filter_after_done row allows.
+
 ## Use
 
 You need the IHP SG13G2 kit under $PDK_ROOT, ngspice 45 with its Icarus bridge (d_cosim, ivlng), Icarus Verilog, xschem, Yosys with read_slang, tclsh 8.6, and the sign-off command `signoff`. `signoff` is the project's sign-off: the last line of `signoff run` is its verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed is on the list of open items in signoff/pending.
@@ -69,7 +71,7 @@ You need the IHP SG13G2 kit under $PDK_ROOT, ngspice 45 with its Icarus bridge (
 | Command | What it does |
 |---|---|
 | `make cal CORNER=tt` | takes the whole circuit from reset release to done with the logic acting, prints the landed code, the clock cycles and fail, then f0, Q and gain at that code |
-| `make test` | runs the measurement tests, then `signoff run` on every configuration in signoff/, then prints the open items, ending with a line 'N passed, N failed' |
+| `make test` | runs the measurement tests, then `signoff run` on every configuration in signoff/ with the wall and CPU minutes of each bench run, then prints the open items, ending with a line 'N passed, N failed' |
 | `make sim BENCH=bp CORNER=ss_cold` | runs one bench at one corner; VDD and TEMP move the supply and temperature, and SAMPLES=12 adds the mismatch samples of the rows that have them |
 
 The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, wcs passives), ff_hot (1.32 V, 70 C, bcs passives), ss_hot (1.08 V, 70 C, wcs) and ff_cold (1.32 V, 0 C, bcs). The last two are the extremes of gm/C that the calibration must span.
@@ -83,7 +85,7 @@ make core, make model, make logic and make datasheet are not built yet and say s
 | xschem/ | leaf cells (vdta, gmdac, strongarm, rstring, vcmgen, tgate), netlisted by the build |
 | spice/ | the levels above: filter, replica, core, poltune_ana and the top poltune |
 | rtl/ | poltune_cal, the calibration logic |
-| benches/ | ngspice benches; cal.tcl runs the calibration bench |
+| benches/ | ngspice benches; cal.tcl and idd.tcl run the calibration and supply-current benches, with helpers in run.tcl |
 | meas/ | the f0, Q and gain measurement from AC data, with its tests |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | doc/ | design review and design notes |

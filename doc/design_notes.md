@@ -14,6 +14,12 @@ Each entry is a failure met while designing poltune: what failed, its cause and 
 
 **Gate-level logic stopped on 'timestep too small'.** The idd bench runs the logic as 118 kit cells on transistors (about 1000 PSP transistors), and the transient stopped with 'timestep too small' within a nanosecond of a rising clock edge, naming a clock node, a code line or ibias. The edge at which it stopped moved with the options but repeated for a given set. The cal bench, with the same analog circuit, clock path and options but the logic co-simulated, runs through, and the logic alone on transistors also stopped, so the failure lies in the gate-level logic. The Newton iteration fails at the edge and the step is cut down to 1e-20 s. Its cause was not isolated further; only tighter tolerances got past it (reltol 1e-5, or trtol 1 with the sign-off's reltol). First runs, at tt: the logic alone with cmp_q held low stopped at 20.5 us, also with a 10 ns step limit; with abstol 1e-14, vntol 1e-7 and gmin 1e-15 it ran through, but the whole deck with those options stopped at 34 us (ibias). The whole deck with gear, reltol 1e-3 and a 20 ns print step stopped at 8.5 us (the clock buffer's inner node). Copies of it run to 30 us with reltol 1e-3: trapezoidal integration at 20 ns stopped at 19.5 us and at 10 ns at 14.5 us; gear of order 2 at 20 ns at 8.5 us; gear at 10 ns at 21.5 us (clock_in); the small abstol, vntol and gmin at 20 ns at 10.0 us (code0); 10 ns clock edges at 8.5 us; gear at 5 ns reached 30 us, but the whole run with it stopped at 41 us. The logic alone with the sign-off's reltol of 1e-4 and a 5 ns step stopped at 26.5 us (clock_in), and also with a near-ideal clock source (34.5 us), a 1 ns step (33.5 us) or 20 ns clock edges (8.0 us); with reltol 1e-5 it ran through 40 us. Then the whole deck to 130 us at tt: reltol 1e-4 with a 5 ns step stopped at 20.5 us (ibias), and again at 20.5 us with itl4 = 100, and with the Sparse solver in place of KLU; without rshunt at 21.5 us; with trtol = 1 it ran through, in 49 minutes, to the same supply current as below; with abstol 1e-10 at 34.0 us (ibias); with 2 fF on each of the 121 logic nets at 33.5 us (clock_in); with a 20 ns step and itl4 = 100 at 34.5 us. Reltol 1e-5 with a 20 ns step stopped at 34.5 us, with a 20 ns maximum step at 31.5 us, and with vntol 1e-7, abstol 1e-14 and chgtol 1e-16 added at 34.5 us; trapezoidal integration with reltol 1e-5 at 12.0 us. Gear with reltol 1e-5 and a 5 ns step ran through 130 us in 54 minutes on one thread: done rose at 82.5 us, and the supply current was 5.94 uA over 110 to 130 us and over 90 to 110 us alike. The idd bench now carries reltol 1e-5 and the 5 ns step, runs to 170 us so that its window starts 66 us after done (the settling time of the filter_after_done row). Its `signoff sim` run at tt took 73 minutes and gave 5.943 uA over 150 to 170 us and over 130 to 150 us alike, so the bench is given 100 minutes. In CI's `signoff run` the idd run took 60 minutes; it started about 20 minutes in, behind most of the 17 cal runs, and CI took 79 minutes in all. The logic on transistors stays in idd alone; the cal runs co-simulate the SystemVerilog.
 
+**The idd run took an hour, and its stops come from the kit's MOS model.** With the whole circuit and the logic on transistors at reltol 1e-5, idd took 51 to 60 minutes of CI's 67 to 79. Small decks of kit cells at tt (the sign-off's options, 1 MHz clock through 1 kOhm) narrowed the stops down. Four sg13g2_dfrbpq_1 flip-flops that toggle, with their inverters, stopped at 12.0 us on a clock edge. Four flip-flops clocked with fixed data, four latches or four inverters ran through 200 us. So a flip-flop that takes new data is enough, and neither the analog circuit nor the clock buffer is needed. In a copy of the kit's model cards with the PSP gate-current switch off (swigate 0), that deck and three others that had stopped ran through 200 us, while copies with GIDL, impact ionisation or the junction model off stopped as before. The stops therefore follow the PSP gate-tunnelling current of a switching flip-flop. The model source (PSP 103.6) computes the gate-channel current's source-drain partition and its effective drain voltage in separate branches for xg <= 0 and xg > 0, and a step there at a high-impedance node would explain why Newton fails at every step size. That reading was not confirmed by a run. Tolerances, gmin, cshunt, the integration order and the step limit only moved the stop. The logic's gate leakage is about 8.7 nA of its 18 nA at reset (operating points with and without it), so the model cannot be run without it for the supply current. The copy with swigate 0 also landed the logic alone on code 8 with done at 107.5 us, against code 20 at 82.5 us with the kit's model, for the same comparator decisions. That difference was not traced; it is one more reason why no figure uses that copy.
+
+**idd is now two runs.** The analog circuit runs with the logic co-simulated, as in cal (the kit buffers on its own supply, no tone), to 170 us, and records the comparator's decisions. The logic alone then runs as 118 kit cells on transistors, driven by the same clock and reset through 1 kOhm and by those decisions, to 45 us after done, at reltol 1e-5 and a 5 ns step (the setting that ran through). Only gate inputs join the two circuits, so their supply currents add after done. The bench checks that the logic alone lands on the analog run's code with done within 0.1 us of it. In a trial of the logic alone to 170 us (reltol 1e-5, 5 ns step, 39 minutes on one thread) its current over 130 to 150 us and over 150 to 170 us agreed within 0.02%, so a run that stops 45 us after done averages whole clock periods of the same state. At tt the analog run gave 5.8222 uA and that trial 0.11285 uA, 5.935 uA in all against 5.943 uA from the single run on transistors (CI, c5f0984), 0.13% apart. The single run also counted the bench's clock and reset buffers. The synchroniser and rep_on flip-flops, which stay clocked after done, are counted in the logic's current. On the circuit of this commit (cascoded pairs, code 27 at tt) the bench's analog run gave 5.9439 uA and its logic run 0.1131 uA over the first window and 0.1132 uA over the second, 6.057 uA in all, with done at 82.50 us in both runs. That bench run ended on a missing saved vector (fail) after both simulations had finished, so the sum was taken by the bench's script replayed on the two logs; fail is now saved. Its logic run took about 40 minutes on one thread with seven other runs on the machine.
+
+**The cal transient stepped at the print step.** ngspice's largest internal step defaults to the print step, so every 170 us cal run took at least 34,000 steps. The cal transient now has a 100 ns step limit. At each corner the landed code, the clock cycles and f0 are those of the 5 ns runs (tt 101.33 kHz at code 20, ss_cold 97.17 kHz at code 25, ff_hot 107.45 kHz at code 20, ss_hot 98.43 kHz at code 45, ff_cold 105.95 kHz at code 4, 78 cycles each), and the tone error after done is 0.38%, 0.33%, 0.90%, 0.31% and 1.36%, against 0.11 to 1.02% before. A cal run takes 3.6 to 4.0 minutes on one thread instead of 7 to 8.5 (`signoff sim`, one run per corner).
+
 ## VDTA and filter
 
 **A plain pair had a DC gain of 25.** The sg13_lv NMOS reaches a gm/gds of only 30 to 70 in weak inversion at any length, so a plain source-coupled pair into a PMOS mirror gave a DC gain of 25 into z. Each pair device is now a self-cascode (30u/1.5u, two fingers, over 2u/1u, the top ten times the bottom's W/L), which gave 309 at tt with a 0.36 uA tail (scratch bench, ideal tail, z at vdd/2). At ff_hot the top device runs out of drain voltage when z sits near its own gate, and the gain falls to 93. That is still open (see signoff/pending).
@@ -66,13 +72,103 @@ Each entry is a failure met while designing poltune: what failed, its cause and 
 
 **The hold capacitor was enlarged, and it did not narrow the spread (f0 attempt 2).** After t_thr was placed at tt (attempt 1), the calibrated f0 at the corners was 97.17 kHz at ss_cold, 98.43 kHz at ss_hot, 107.45 kHz at ff_hot and 105.95 kHz at ff_cold: the bcs corners high and the wcs corners low, 10.3% from end to end against the 10% window, so no placement of t_thr alone brings all five inside. With the hold capacitor at 3 pF instead of 1 pF (less switch charge on n at release), the search landed about 8% lower at every corner: tt 92.95 kHz at code 13, ss_cold 90.7 kHz, ss_hot 86.4 kHz, ff_hot 97.3 kHz, and ff_cold 99.5 kHz at code 0 with fail raised. The spread stayed as wide, so the hold capacitor went back to 1 pF. (cal bench, schematic, one run at each corner with each capacitor.)
 
-**The calibrated f0 follows the capacitor corner (open).** The calibration makes the replica's gm/C equal to a clock ratio, and the filter's f0 follows only if the filter's gm/C moves with the replica's. The replica's z carries, besides Crep (one 2 pF MIM unit), the comparator's sampling switch, the hold switch, the precharge bars and the stage's own drain and gate capacitance, while each filter node carries about the same stage capacitance on 8 pF. The MIM capacitance is 10% lower at bcs and 10% higher at wcs; the MOS capacitance does not follow it. The ramp ratio at code 24 and tt is 14.1 against 20.1 for Crep alone (replica bench), so, if that shortfall is all capacitance that is not MIM, about 30% of the replica's capacitance is fixed and the calibrated f0 moves by about +2.5% at bcs and -2% at wcs from that alone (with about 7% fixed capacitance on a filter node). This is an estimate from the ratio and has not been split from the gm part by a run. The rest of the spread follows the process: the stage's DC gain falls from 309 at tt to 93 at ff_hot (see the VDTA entry), which bends the ramp. The next attempt is a replica that has the filter's share of fixed capacitance (the stage on a full 8 pF with four times the tail, so that its gm/C stays the same) and the cascoded F output that review finding R2 asks for once the gain moves by more than 20% over the corners. Until then f0_calibrated is listed as open with these figures.
+**The calibrated f0 follows the capacitor corner (mended by attempt 3, next entry).** The calibration makes the replica's gm/C equal to a clock ratio, and the filter's f0 follows only if the filter's gm/C moves with the replica's. The replica's z carries, besides Crep (one 2 pF MIM unit), the comparator's sampling switch, the hold switch, the precharge bars and the stage's own drain and gate capacitance, while each filter node carries about the same stage capacitance on 8 pF. The MIM capacitance is 10% lower at bcs and 10% higher at wcs; the MOS capacitance does not follow it. The ramp ratio at code 24 and tt is 14.1 against 20.1 for Crep alone (replica bench), so, if that shortfall is all capacitance that is not MIM, about 30% of the replica's capacitance is fixed and the calibrated f0 moves by about +2.5% at bcs and -2% at wcs from that alone (with about 7% fixed capacitance on a filter node). This is an estimate from the ratio and has not been split from the gm part by a run. The rest of the spread follows the process: the stage's DC gain falls from 309 at tt to 93 at ff_hot (see the VDTA entry), which bends the ramp. The next attempt is a replica that has the filter's share of fixed capacitance (the stage on a full 8 pF with four times the tail, so that its gm/C stays the same) and the cascoded F output that review finding R2 asks for once the gain moves by more than 20% over the corners. Until then f0_calibrated is listed as open with these figures.
+
+**The ramp coupled into the hold node; the pairs are now cascoded (f0 attempt 3).** The split below found that n, floating on its 1 pF hold, followed the ramp on z by 1.3 to 1.7% through the gate-drain capacitance of the F pair's 30u top device, whose gate was the input. In every VDTA pair (F and S stages, both sides) that top device keeps its size but has its gate on ref, so it is a cascode and the 2u/1u bottom device alone is the input. ref is vcm in the filter and t_cm in the replica, so the cascode's bias follows the inputs' level at every supply without a new port or current. n now moves by 0.01 mV over the ramp at tt (2.9 mV before) and the replica's ramp bends less (end over start slope 0.977 against 0.889). Cascoding the F pair alone left a corner-dependent factor in the F stages' gm that the S stages did not share (ff_hot +4.8% against tt), so the S pair has the same cascode (+3.8%). The cascode took lag out of the loop, and Q fell from 4.83 to 4.43 at tt, code 32, so the lead bars are now 1u by 5u (about 1.3 kOhm) instead of 1u by 12u. The DAC was recentred to N0 = 43 with its finger 1.12u against the reference's 1u, so that codes 8 to 55 span 1.92 in current, and t_thr moved from unit 429 to 443. The bp bench now runs the reset code 32 and codes 11 and 51, the landings at ff_cold and ss_hot. Each step was judged by the cal bench at the corners (`signoff sim ... cal --corner C --samples 0`, schematic, one run each):
+
+| Attempt | ss_cold | ss_hot | tt | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| first cut | 97.17 kHz (25) | 98.43 kHz (45) | 101.33 kHz (20) | 105.95 kHz (4) | 107.45 kHz (20) |
+| F pair cascoded, t_thr 436 | | | 100.12 kHz (19) | 102.74 kHz (2) | |
+| N0 47, lead bars 5u | 95.88 kHz (31) | 98.43 kHz (52) | 99.76 kHz (26) | 103.48 kHz (10) | 104.51 kHz (25) |
+| S pair cascoded too, t_thr 441, N0 48 | **94.63 kHz** (31) | 96.54 kHz (53) | 97.94 kHz (26) | 100.77 kHz (9) | 101.67 kHz (25) |
+| t_thr 443, N0 43 with 1.12u fingers | 96.42 kHz (31) | 97.84 kHz (51) | 100.12 kHz (27) | 102.11 kHz (11) | 103.12 kHz (26) |
+
+The last line meets f0_calibrated at every corner, with each landing at least 8 codes from either end of the DAC. Its span is 6.9% against 10.6%, so the 2% stretch row is still missed at ss_cold and ff_hot. What is left is the capacitance on z that is not MIM (about 0.7%), the bend at ff_hot, where the cascode has only 74 mV across it at the start of the ramp, and the S-stage mirror gains. The cost is phase margin and noise: the out loop's margin is now 70.1 to 74.0 degrees (78.0 to 80.6 before), and the noise at ff_hot rose from 278 to 292.5 uV against 300 uV (stab and noise benches at the five corners).
 
 **Mismatch moves the calibrated f0 by 4.9% sigma (open).** Twelve samples at tt landed on codes 15 to 26 and gave f0 from 93.6 to 110.8 kHz (sigma 4.9 kHz), three outside 95 to 105 kHz, with Q from 4.60 to 6.03 and gain from 0.22 to 2.66 dB (cal bench, signoff sim with 12 samples, schematic). Auto-zero removes the replica's offset, but not the current gain of its PMOS mirror, nor the gain errors of the filter's mirrors. The first cut's mirrors are 1u by 3u at about 0.18 uA a branch, in weak inversion, where a mirror's current error is its threshold mismatch times gm/I, close to its largest. Mirrors at L = 4 um halved the spread (VDTA entry above). The replica alone, at a fixed code, gives a ramp ratio of 13.83 to 14.77 over the same 12 samples (sigma 2.1%) while its stored offset spreads by 4.3 mV sigma (replica bench): the offset is removed, and what is left is the stage's gm and mirror gain. No run has yet split the rest among the filter's mirrors, the tails, the comparator and the string. The design review's S2 allocation (0.7% sigma for the S mirrors) is not met. The fix is mirrors in strong inversion or with source degeneration, sized for that allocation, with Q confirmed at those sizes before the core is drawn.
+
+**Mismatch after the cascoded pairs (open).** With f0 attempt 3 in place, the same 12 samples at tt landed on codes 22 to 31 and gave f0 from 92.3 to 107.4 kHz (sigma 4.38 kHz), three outside 95 to 105 kHz (cal bench, `signoff sim -j 2 ... cal --corner tt --samples 12`, schematic). The cascodes do not touch the two causes found by the split, the replica's offset at the ramp's start and the S-stage mirrors. Q and gain at each sample's landed code:
+
+| Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| code | 31 | 26 | 25 | 26 | 29 | 22 | 30 | 25 | 23 | 26 | 26 | 23 |
+| f0, kHz | 107.39 | 98.04 | 92.30 | 104.03 | 102.20 | 97.40 | 96.31 | 96.46 | 92.86 | 101.08 | 98.70 | 97.59 |
+| Q | 5.115 | 5.329 | 5.271 | 5.005 | 4.733 | 4.659 | **6.147** | 5.316 | 4.688 | 4.842 | 5.470 | 5.618 |
+| gain, dB | 0.38 | 1.57 | 1.43 | 0.74 | 0.69 | 0.16 | **2.60** | 1.11 | 0.16 | 0.21 | 1.25 | 1.40 |
+
+Sample 7 has Q 6.15 and 2.60 dB of gain, outside the Q and gain rows' limits, which judge the five corners without mismatch. The S-stage mirrors carry nearly all of Q's spread (see the split), so their redesign must narrow Q as well as f0.
 
 **The loop-gain bench searched for the replica's balance at 1.2 V only.** The stab bench finds the n voltage where z equals t_cm by a DC sweep of n from 0.55 to 0.65 V, and at 1.08 V and 1.32 V t_cm (vdd/2) lies outside it, so the bench failed at every corner but tt. It now sweeps 0.45 to 0.75 V in 2 mV steps and then 8 mV around the crossing in 20 uV steps. Phase margins: out loop 78.0 to 80.6 degrees, replica auto-zero loop 88.5 to 90.2 degrees over the five corners (stab bench).
 
 **With ibias off, the search ends at code 63 with fail.** A copy of the cal transient deck with the ibias source set to 0 (tt, schematic) ran from release to done: cmp_q never rose, so the search kept every bit, landed on code 63, and raised done and fail after 78 cycles. The AC step after it has no bias to measure, as expected. This is the run that covers review finding R8.
+
+## Corner error of the calibrated f0, split
+
+The first cut's calibrated f0 follows the corner (97.17 kHz at ss_cold, 98.43 kHz at ss_hot, 107.45 kHz at ff_hot, 105.95 kHz at ff_cold). Diagnostic decks outside CI split that error into its causes at the five corners (`signoff sim` of scratch benches, schematic, one run per corner, no mismatch): the node admittance of the replica's z and of v1 and v2 at 100 kHz, the in-circuit gm of each stage at code 24, and the replica ramp at code 24 with the real hold capacitor and with an ideal 1 nF one. These decks use ideal AC shorts and an ideal hold, and they are not part of the product.
+
+The largest cause was not one of the three that were suspected. During the ramp, n floats on the 1 pF hold capacitor, and the ramp on z reaches it through the gate-drain capacitance of the F stage's input device (MF2, whose drain is z) and the open z-n switch. n follows z by 1.43% at tt, about 2.9 mV over a 200 mV ramp on a 15 mV step, so the ramp ratio falls from 16.02 (ideal hold) to 14.09. That fraction is MOS capacitance over MIM, so it moves from 1.27% at wcs to 1.70% at bcs.
+
+| Cause, share of the calibrated f0 error at the landing | ff_hot | ff_cold | ss_cold | ss_hot |
+|---|---|---|---|---|
+| ramp coupled into the held n node | +2.48% | +1.64% | -1.24% | -1.12% |
+| switch charge on n at release | +0.36% | +0.34% | -0.32% | -0.31% |
+| S-stage mirror gains (gmS1/gmF1, gmS2/gmF3) | +0.72% | +1.02% | -1.25% | -1.18% |
+| capacitance on z that is not MIM | +0.87% | +0.74% | -0.63% | -0.56% |
+| ramp bend from the stage's output conductance | +1.45% | -0.07% | -0.44% | +0.31% |
+| pair compression and ramp start | +0.32% | +0.54% | +0.12% | -0.43% |
+| predicted, sum of the above with the filter's residual | +6.51% | +4.89% | -3.96% | -3.66% |
+| first cut, cal bench | +6.04% | +4.56% | -4.11% | -2.86% |
+
+The bend and coupling terms grow with the ramp's length, so they are scaled from code 24 to the threshold ratio at which each corner lands (13.59 step heights). Only ff_cold was rerun at its landing code (code 4, ratio 13.52). Every corner then closes within -0.93 to +0.34% of the cal bench's figure, inside one LSB. Other figures of these runs:
+
+- z carries 0.51 pF besides Crep (20%, not the 30% first estimated). About 0.25 pF of it is the comparator's sampling MIM, so about 10% is capacitance that is not MIM. v1 and v2 carry 1.6 to 1.9% besides their four units.
+- The stage's DC gain at mid-ramp is 219 to 339. It falls to 94 only at the start of the ramp at ff_hot. With n floating, the gain that the ramp sees is 48 to 63.
+- gmF1 of the filter equals the replica's gm within 0.2% at every corner, and the filter's f0 follows sqrt(gmF1 gmS1 gmS2 / gmF3)/(2 pi C) within 0.3%.
+- A replica stage at four times the tail on four 2 pF units narrowed the span of the ramp ratio over the corners only from 13.8 to 13.0 points at code 24, because it leaves MF2 and the hold capacitor as they are.
+
+The order of mending is therefore the coupling into n first (a cascoded F output takes z off MF2's drain and also raises the stage's gain), then S-stage mirror gains that hold over the corners, then the replica node's fixed capacitance.
+
+## Mismatch of the calibrated f0, split by device group
+
+The 4.9% sigma of the calibrated f0 over 12 samples at tt was split by device group with the kit's per-instance mm_ok switch: in a scratch copy every kit device got mm_ok from a group parameter, and each run left one group's mismatch on (`signoff sim -j 1 ... --samples 12`, seeds 1 to 12, schematic). The filter groups were judged by the bp deck at code 24 alone, the replica by its ramp sequence inside the whole analog block at code 24, the comparator by the strongarm bench. A frozen instance draws no random number, so one group's devices draw the same values in every bench that instantiates the analog block first. A small deck first showed that mm_ok=0 freezes the kit's MOS, cap_cmim and rppd alike (a frozen rppd sits 0.23% above its value without mismatch models, because the kit's zero-sigma draw for it is 1).
+
+| Group | f0 at code 24, sigma | ramp ratio, sigma | calibrated f0, estimated sigma | Q, sigma |
+|---|---|---|---|---|
+| F-stage PMOS mirrors | 0.63% | | 0.63% | 0.026 |
+| S-stage PMOS mirrors | 0.95% | | 0.95% | 0.205 |
+| S-stage NMOS mirrors | 1.35% | | 1.35% | 0.221 |
+| input pairs | 0.29% | | 0.29% | 0.071 |
+| gmdac (ramp follows it with a correlation of 0.99) | 2.36% | 2.02% | 0.47% | 0.055 |
+| replica, with its offset at the ramp's start | | 0.80% | 3.23% | |
+| comparator (0.64 mV sigma) | | | 0.31% | |
+| string | | | 0.17% | |
+| filter capacitors, lead resistors, output diodes, vcm | 0.01% or less each | | | 0.002 or less |
+| every group on | 3.73% | 2.54% | 4.38% | 0.428 |
+
+The root-sum-square of the groups is 3.76% with the SAR's quantisation, within the uncertainty of a 12-sample sigma. Combined sample by sample, the all-on runs predict 95.1 to 110.2 kHz against the cal bench's 93.6 to 110.8 kHz for the same seeds.
+
+**The replica's offset stays in the comparison (open).** The largest share was not expected. Auto-zero takes the replica stage's offset out of the ramp's rate, but z starts the ramp at t_cm plus that offset, and the StrongARM compares the absolute z against t_thr, about 204 mV above t_cm. With the replica alone carrying mismatch, the stored offset spreads by 5.8 mV sigma, which moves the calibrated f0 by about 2.8% sigma. The cal bench with the replica's mismatch alone gave 95.4 to 107.2 kHz (sigma 4.0%), three samples outside 95 to 105 kHz, as many as with every group on, while Q stayed within 4.89 to 4.98. The fix is to compare the ramp's increment rather than its level, by storing z's level at the end of auto-zero on the comparator's side. After that the S-stage mirrors lead, for f0 and for Q, and on their own (0.95% and 1.35%) they already exceed the 0.7% allocated to them. The gmdac needs no more area, because the replica follows it.
+
+## Crossings
+
+Each block's shortest bench was run once at four crossings that the CI corners do not cover (`signoff sim`, schematic, no mismatch samples, the first cut's sources). The passive-against-transistor crossings were run as scratch corners added to a copy of the limits file, since the locked file holds only the five CI corners.
+
+| Figure | X1: ss, 1.08 V, 0 C, typical passives | X2: ff, 1.08 V, 70 C, bcs | X3: ss, 1.08 V, 0 C, bcs | X4: ff, 1.32 V, 70 C, wcs |
+|---|---|---|---|---|
+| cal: landed code, cycles | 19, 78 | 27, 78 | 13, 78 | 31, 78 |
+| cal: calibrated f0 (95 to 105 kHz) | 99.67 kHz | **107.87 kHz** | 102.59 kHz | 99.32 kHz |
+| cal: tone error after done | 0.37% | 0.90% | 0.44% | 0.06% |
+| bp: Q at codes 8, 32, 46 | 4.77 to 5.10 | 4.72 to 4.84 | 5.04 to 5.35 | 4.34 to 4.59 |
+| bp: gain at codes 8, 32, 46 | 0.82 to 1.10 dB | 0.80 to 0.85 dB | 1.34 to 1.55 dB | 0.05 to 0.25 dB |
+| noise, 1 kHz to 1 MHz | 234 uV | 276 uV | 247 uV | 253 uV |
+| stab: out loop and replica phase margin | 79.5, 90.1 deg | 79.7, 89.4 deg | 79.0, 89.9 deg | 80.0, 89.4 deg |
+| vcmgen: vcm error | -0.003% | -0.002% | -0.003% | -0.001% |
+| gmdac: range against code 24 | 0.698 to 1.491 | 0.699 to 1.487 | 0.698 to 1.491 | 0.699 to 1.487 |
+| strongarm: offset, kick on t_thr | 0.04 mV, 7.3 mV | 0.09 mV, 19.8 mV | 0.03 mV, 8.1 mV | 0.07 mV, 26.0 mV |
+| replica: ramp ratio at code 24, stored offset | 14.34, 0.15 mV | 13.18, 1.41 mV | 15.35, 0.16 mV | 12.34, 1.73 mV |
+
+Every bench ran at every crossing. The one miss was the calibrated f0 at X2, the ff_hot miss of f0_calibrated at the low supply, with the same cause. After f0 attempt 3 (cascoded pairs, recentred DAC) the cal bench was run again at the four crossings: X1 98.43 kHz (code 25), X2 102.95 kHz (code 32), X3 99.30 kHz (code 18) and X4 101.17 kHz (code 42), 78 cycles and a tone error of 0.08 to 0.90% each, so every crossing now meets f0_calibrated. The other benches of the table were not run again after attempt 3. At X3 one operating point of the stab bench converged only through ngspice's transient fallback, and its figures agree with the neighbouring corners. The lowest Q of the crossings is 4.34 at X4, code 46.
 
 ## Design benches at every corner
 
