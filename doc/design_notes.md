@@ -99,6 +99,8 @@ The last line meets f0_calibrated at every corner, with each landing at least 8 
 
 Sample 7 has Q 6.15 and 2.60 dB of gain, outside the Q and gain rows' limits, which judge the five corners without mismatch. The S-stage mirrors carry nearly all of Q's spread (see the split), so their redesign must narrow Q as well as f0.
 
+**Comparing the ramp from its own start level (tried on the first cut, not in the product).** To take the replica's offset out of the comparison, a scratch copy of the first cut placed a ramp-sense stage between z and the StrongARM: 0.5 pF MIM from z to the comparator's input, which a tgate holds at the t_thr tap while rep_rst is high, and on the other input the same parts plus an 88 fF MIM whose far plate steps from vss to vdd at release, so that the comparator flips when z has risen by 0.177 vdd above its own start. The 12 samples at tt then gave 95.55 to 104.83 kHz (sigma 2.98 kHz), all inside 95 to 105 kHz, with the nominal run on code 19 at 100.14 kHz (cal bench, `signoff sim -j 2`, schematic). Two corners got worse: ss_hot calibrated to 86.4 kHz, because the first ramp after power-up runs about 12% fast there while the replica's auto-zero has not settled, and ff_cold landed on code 3. It was not carried onto the cascoded circuit of this commit in time; it is the next step for f0_calibrated_mismatch, with the first ramp at ss_hot mended first.
+
 **The loop-gain bench searched for the replica's balance at 1.2 V only.** The stab bench finds the n voltage where z equals t_cm by a DC sweep of n from 0.55 to 0.65 V, and at 1.08 V and 1.32 V t_cm (vdd/2) lies outside it, so the bench failed at every corner but tt. It now sweeps 0.45 to 0.75 V in 2 mV steps and then 8 mV around the crossing in 20 uV steps. Phase margins: out loop 78.0 to 80.6 degrees, replica auto-zero loop 88.5 to 90.2 degrees over the five corners (stab bench).
 
 **With ibias off, the search ends at code 63 with fail.** A copy of the cal transient deck with the ibias source set to 0 (tt, schematic) ran from release to done: cmp_q never rose, so the search kept every bit, landed on code 63, and raised done and fail after 78 cycles. The AC step after it has no bias to measure, as expected. This is the run that covers review finding R8.
