@@ -15,7 +15,7 @@ link_logic
 # calibrate from reset release to done
 cd $folder
 set found [measures [simulate [stage cal/tran cal_tran {".param tone=5m"}]]]
-set values [require_measures $found {end_code5 end_code4 end_code3 end_code2 end_code1 end_code0 end_done end_fail end_vdd out_high out_low} cal_tran]
+require_measures $found {end_code5 end_code4 end_code3 end_code2 end_code1 end_code0 end_done end_fail end_vdd out_high out_low} cal_tran
 set half [expr {[dict get $found end_vdd] / 2.0}]
 set code [landed_code $found $half]
 set params {}
