@@ -5,11 +5,12 @@ CONFIG := signoff/poltune.toml
 BENCH ?= bp
 CORNER ?= tt
 SAMPLES ?= 0
+PYTHON := $(or $(PYTHON_EXE),python3)
 KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist rtl sim cal test core model logic datasheet clean
+.PHONY: all netlist rtl sim cal test rules core model logic datasheet clean
 
 all: netlist rtl
 
@@ -44,6 +45,11 @@ cal: all
 # measurement tests, then every sign-off configuration, then the open items
 test: all
 	scripts/test.sh
+
+# measure LU.b and the wide-metal spaces of one cell of a GDS
+rules:
+	@test -n "$(GDS)" -a -n "$(CELL)" || { echo "make rules: give GDS=path CELL=name" >&2; exit 2; }
+	$(PYTHON) scripts/kit_rules.py $(GDS) $(CELL)
 
 core model logic datasheet:
 	@echo "make $@: not built yet; see signoff/pending" >&2

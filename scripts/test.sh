@@ -1,22 +1,33 @@
 #!/usr/bin/env bash
-# Run the measurement tests, sign-off and the open items
+# Run the measurement tests, the kit rule tests, sign-off and the open items
 set -uo pipefail
 
 mkdir -p build
 passed=0
 failed=0
 
+# Add the closing totals of a test log to the counts
+add_totals() {
+    local line
+    line=$(grep -E "^$2: [0-9]+ passed, [0-9]+ failed\$" "$1" | tail -n 1)
+    if [ -z "$line" ]; then
+        echo "test: the $2 tests gave no totals"
+        failed=$((failed + 1))
+        return
+    fi
+    passed=$((passed + $(sed -E 's/.* ([0-9]+) passed.*/\1/' <<<"$line")))
+    failed=$((failed + $(sed -E 's/.* ([0-9]+) failed.*/\1/' <<<"$line")))
+}
+
 # measurement tests
 echo "test: measurement (tcltest)"
 tclsh meas/tests/all.tcl 2>&1 | tee build/measurement.log
-line=$(grep -E '^measurement: [0-9]+ passed, [0-9]+ failed$' build/measurement.log | tail -n 1)
-if [ -z "$line" ]; then
-    echo "test: the measurement tests gave no totals"
-    failed=$((failed + 1))
-else
-    passed=$((passed + $(sed -E 's/.* ([0-9]+) passed.*/\1/' <<<"$line")))
-    failed=$((failed + $(sed -E 's/.* ([0-9]+) failed.*/\1/' <<<"$line")))
-fi
+add_totals build/measurement.log measurement
+
+# kit rule check on drawn layouts
+echo "test: kit rules (tcltest)"
+tclsh tests/kit_rules.tcl 2>&1 | tee build/kit_rules.log
+add_totals build/kit_rules.log kit_rules
 
 # every sign-off configuration, whole
 for config in signoff/*.toml; do

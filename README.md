@@ -73,10 +73,35 @@ You need the IHP SG13G2 kit under $PDK_ROOT, ngspice 45 with its Icarus bridge (
 | `make cal CORNER=tt` | takes the whole circuit from reset release to done with the logic acting, prints the landed code, the clock cycles and fail, then f0, Q and gain at that code |
 | `make test` | runs the measurement tests, then `signoff run` on every configuration in signoff/ with the wall and CPU minutes of each bench run, then prints the open items, ending with a line 'N passed, N failed' |
 | `make sim BENCH=bp CORNER=ss_cold` | runs one bench at one corner; VDD and TEMP move the supply and temperature, and SAMPLES=12 adds the mismatch samples of the rows that have them |
+| `make rules GDS=build/core/core.gds CELL=core` | measures the latch-up tie distance and the wide-metal spaces of one cell of a GDS (see Kit rule check) |
 
 The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, wcs passives), ff_hot (1.32 V, 70 C, bcs passives), ss_hot (1.08 V, 70 C, wcs) and ff_cold (1.32 V, 0 C, bcs). The last two are the extremes of gm/C that the calibration must span.
 
 make core, make model, make logic and make datasheet are not built yet and say so.
+
+## Kit rule check
+
+scripts/kit_rules.py measures two of the kit's rules on the flattened cell, on its own and without the kit's DRC deck. It prints each figure as `name = value` in um, then a last line `kit_rules: PASS`, `kit_rules: FAIL` with the rules broken, or `kit_rules: ERROR` with the reason. It exits with 0, 1 or 2 in the same order, and a missing or unreadable GDS, a missing cell or a cell with no shapes on the kit's layers is an error.
+
+| Rule | Figure | Limit |
+|---|---|---|
+| LU.b | largest distance from any point of N+ Activ outside NWell to a substrate tie | at most 20 um |
+| M1.e | smallest space beside Metal1 wider than 0.30 um, over a parallel run above 1 um | at least 0.22 um |
+| M2.e to M5.e | the same on Metal2 to Metal5 wider than 0.39 um | at least 0.24 um |
+| M1.f to M5.f | the same on Metal1 to Metal5 wider than 10 um, over a run above 10 um | at least 0.6 um |
+| TM2.bR | the same on TopMetal2 wider than 5 um outside the inductor mark, over a run above 50 um | at least 5 um |
+
+Layers and derivations follow the kit's KLayout deck (ihp-sg13g2.drc with its latch-up, Metal1, Metal(n) and TopMetal2 tables). N+ is Activ covered by neither pSD nor nSD:block, outside NWell, PWell:block and the DigiSub border. A substrate tie is Activ under pSD in the same region, and it counts only where it touches a contact. A wide line is what survives shrinking the metal by half the width and growing it back, and a space counts only where no other metal lies between.
+
+The check is stricter than the deck in four places, so a layout can pass the deck and fail here:
+- The deck flags an N+ area only when no part of it lies within 20 um of a tie, and it grows the ties as an octagon. Here every point of the area must lie within 20 um, measured as a circle.
+- The deck takes any P+ Activ as a tie, with or without a contact.
+- The deck does not report two wide lines that face each other (two 0.4 um Metal1 lines 0.215 um apart pass it), because a wide line's own copy shields it from its neighbour. Here the metal is checked against itself.
+- The deck also flags a line that lies behind a nearer one. Here only the nearer line counts.
+
+Distances along x and y are exact to the database unit. In other directions LU.b reads up to 2 nm low, because the circle is a 360-sided polygon.
+
+`tclsh tests/kit_rules.tcl` draws the test layouts of tests/cases/kit_rule_layouts.py into build/kit_rules and checks the verdict and figures that each one states. make test runs it.
 
 ## Layout of the sources
 
@@ -87,6 +112,8 @@ make core, make model, make logic and make datasheet are not built yet and say s
 | rtl/ | poltune_cal, the calibration logic |
 | benches/ | ngspice benches; cal.tcl and idd.tcl run the calibration and supply-current benches, with helpers in run.tcl |
 | meas/ | the f0, Q and gain measurement from AC data, with its tests |
+| scripts/ | build helpers and the kit rule check |
+| tests/ | test inputs written by the project, the kit rule tests and the planted faults |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | doc/ | design review and design notes |
 
