@@ -5,12 +5,13 @@ CONFIG := signoff/poltune.toml
 BENCH ?= bp
 CORNER ?= tt
 SAMPLES ?= 0
-PYTHON := $(or $(PYTHON_EXE),python3)
+PYTHON := $(or $(PYTHON),python3)
 KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist rtl sim cal test rules core model logic datasheet clean
+.PHONY: all netlist rtl sim cal test rules layout core model logic datasheet clean
 
 all: netlist rtl
 
@@ -43,7 +44,7 @@ cal: all
 	signoff sim $(CONFIG) cal --corner $(CORNER) --samples 0
 
 # measurement tests, then every sign-off configuration, then the open items
-test: all
+test: all layout
 	scripts/test.sh
 
 # measure LU.b and the wide-metal spaces of one cell of a GDS
@@ -51,7 +52,24 @@ rules:
 	@test -n "$(GDS)" -a -n "$(CELL)" || { echo "make rules: give GDS=path CELL=name" >&2; exit 2; }
 	$(PYTHON) scripts/kit_rules.py $(GDS) $(CELL)
 
-core model logic datasheet:
+# draw the core, then add the EXTBlock that Magic leaves out of the GDS
+layout: build/core/core.gds
+
+build/core/core.gds: layout/core.tcl layout/add_extblock.py
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null
+	$(PYTHON) layout/add_extblock.py $@
+
+# check the core: DRC, LVS, extraction and its layout fault
+core: all layout
+	$(PYTHON) scripts/kit_rules.py build/core/core.gds core
+	signoff run signoff/core.toml
+
+# draw the datasheet's picture of the core
+doc/core_layout.png: build/core/core.gds doc/core_layout.py
+	$(PYTHON) doc/core_layout.py $< $@
+
+model logic datasheet:
 	@echo "make $@: not built yet; see signoff/pending" >&2
 	@exit 1
 

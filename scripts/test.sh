@@ -29,6 +29,14 @@ echo "test: kit rules (tcltest)"
 tclsh tests/kit_rules.tcl 2>&1 | tee build/kit_rules.log
 add_totals build/kit_rules.log kit_rules
 
+# measure the drawn core's kit rules beside the sign-off runs
+echo "test: kit rules on the drawn core, in the background"
+python=${PYTHON_EXE:-python3}
+( start=$(date +%s)
+  "$python" scripts/kit_rules.py build/core/core.gds core > build/kit_rules_core.log 2>&1
+  echo "exit $? after $(( $(date +%s) - start )) s" >> build/kit_rules_core.log ) &
+rules_core=$!
+
 # every sign-off configuration, whole
 for config in signoff/*.toml; do
     case "$config" in *.limits.toml) continue ;; esac
@@ -49,6 +57,16 @@ for config in signoff/*.toml; do
         failed=$((failed + 1))
     fi
 done
+
+# collect the core's kit rule check
+wait "$rules_core"
+echo "test: kit rules on the drawn core"
+cat build/kit_rules_core.log
+if grep -qx "kit_rules: PASS" build/kit_rules_core.log && grep -q "^exit 0 " build/kit_rules_core.log; then
+    passed=$((passed + 1))
+else
+    failed=$((failed + 1))
+fi
 
 # open items
 echo "test: open items (signoff/pending)"

@@ -23,19 +23,14 @@ xc2c v2c vss cap_cmim w=36.5u l=36.5u m=1
 xc2d v2c vss cap_cmim w=36.5u l=36.5u m=1
 
 * series lead resistors
-* About 1.3 kOhm in series with each capacitor leads by about 0.4 degrees at 100 kHz and cancels most of the mirror and out-pole lag, which would otherwise raise Q and the gain.
-* The cascoded F output lags less than the first cut's self-cascode, so the bars are shorter than its 12u.
-xr1 v1 v1c vss rppd w=1u l=5u m=1 b=0
-xr2 v2 v2c vss rppd w=1u l=5u m=1 b=0
+* About 3 kOhm in series with each capacitor leads by about 0.9 degrees at 100 kHz and cancels most of the mirror and out-pole lag, which would otherwise raise Q and the gain.
+* The length is set on the extracted core, whose wiring on the mirror and cascode nodes adds lag that the schematic lacks.
+xr1 v1 v1c vss rppd w=1u l=12u m=1 b=0
+xr2 v2 v2c vss rppd w=1u l=12u m=1 b=0
 
 * terminate unused outputs
 * A diode to vss takes only the mismatch of the idle branch and keeps the node off the rail.
 xdn1 xn1 xn1 vss vss sg13_lv_nmos w=1u l=2u ng=1 m=1
 xdn2 xn2 xn2 vss vss sg13_lv_nmos w=1u l=2u ng=1 m=1
 xdp3 xp3 xp3 vss vss sg13_lv_nmos w=1u l=2u ng=1 m=1
-
-* wire loads, estimated
-xw_v1 v1 vss cparasitic C=20f
-xw_v2 v2 vss cparasitic C=20f
-xw_out out vss cparasitic C=20f
 .ends filter_loop

@@ -3,10 +3,8 @@
 .subckt replica vdd vss t_cm t_step rep_rst rep_pre z tfr
 
 * integrator stage, S stage off
-* ts at vdd keeps the S pair and its mirrors dry; the idle x outputs only carry a wire load.
+* ts at vdd keeps the S pair and its mirrors dry.
 xstage vdd vss p n z xp_off xn_off t_cm tfr vdd vdta
-xw_xp xp_off vss cparasitic C=1f
-xw_xn xn_off vss cparasitic C=1f
 
 * Crep, one filter capacitor unit
 xcrep z vss cap_cmim w=36.5u l=36.5u m=1
@@ -34,9 +32,4 @@ xsw_hi pre_hi pre_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 xr_hi pre_hi z vss rppd w=0.5u l=48u m=1 b=0
 xr_lo z pre_lo vss rppd w=0.5u l=48u m=1 b=0
 xsw_lo pre_lo rep_pre vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-
-* wire loads, estimated
-xw_z z vss cparasitic C=20f
-xw_n n vss cparasitic C=10f
-xw_p p vss cparasitic C=10f
 .ends replica

@@ -1,0 +1,729 @@
+# poltune core layout
+
+# start a clean cell library
+# Delete old cells first, because load would read one from disk and the generator paint over it.
+set out_dir build/core
+file mkdir $out_dir
+cd $out_dir
+file delete {*}[glob -nocomplain *.mag]
+
+# set the wire widths and pitches
+set stub_width 0.21
+set track_pitch 1.0
+set track_gap 1.0
+set trunk_pitch 1.0
+set device_gap 0.8
+
+# paint a rectangle given in microns
+proc rect {layer x1 y1 x2 y2} {
+    box values [expr {min($x1,$x2)}] [expr {min($y1,$y2)}] [expr {max($x1,$x2)}] [expr {max($y1,$y2)}]
+    paint $layer
+}
+
+# draw one of the kit's vias centred on a point
+# The kit's via procs read the box in internal units, so switch units around them.
+proc kitvia {kind x y {size 0.21}} {
+    set h [expr {$size / 2.0}]
+    box values [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}]
+    units internal
+    if {$kind eq "via1"} {
+        sg13g2::via1_draw horz
+    } else {
+        sg13g2::${kind}_draw
+    }
+    units microns
+}
+
+# paint a vertical wire
+proc vwire {layer x y1 y2 {width 0.21}} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {$x-$h}] $y1 [expr {$x+$h}] $y2
+}
+
+# paint a horizontal wire
+proc hwire {layer y x1 x2 {width 0.21}} {
+    set h [expr {$width / 2.0}]
+    rect $layer $x1 [expr {$y-$h}] $x2 [expr {$y+$h}]
+}
+
+# draw one cell per device size with the kit's generators
+# Gates are contacted at one end only, mostly the bottom, so that the source and drain stubs rise
+# freely. The generator then puts the guard ring too close to the gate's far end (pSD.j), so
+# set_y_to_guard moves it out.
+array set cell_info {}
+
+proc mos_cell {name kind w l nf {gate_side bottom}} {
+    global cell_info
+    load $name
+    box values 0 0 0 0
+    set top [expr {$gate_side eq "top"}]
+    set params [dict merge [sg13g2::${kind}_defaults] \
+        [list w $w l $l nf $nf guard 1 topc $top botc [expr {!$top}] viagate 1 set_y_to_guard 0.4 doports 1]]
+    # Below 0.58 um the generator's source, drain and gate vias crowd each other (V1.b), so
+    # move the gate contact away and pad the first metal (M1.d).
+    set narrow [expr {$w < 0.58}]
+    if {$narrow} {dict set params gate_to_polycont 0.45}
+    # On wide devices keep Metal2 to the top 1.5 um of each source and drain, where the stubs
+    # start, because full-length Metal2 strips couple drain to source and gate.
+    set wide [expr {$w > 5}]
+    if {$wide} {
+        set cover [expr {int(ceil(150.0 / $w))}]
+        dict set params viasrc -$cover
+        dict set params viadrn -$cover
+    }
+    sg13g2::${kind}_draw $params
+    set ring [property FIXED_BBOX]
+    select top cell
+    set bbox [box values]
+    set first_drain [expr {$nf == 1 ? "D" : "D0"}]
+    set first_source [expr {$nf == 1 ? "S" : "S1"}]
+    set first_gate [expr {$nf == 1 ? "G" : "G0"}]
+    findlabel $first_drain
+    set xd [lindex [box values] 0]
+    set ysd [lindex [box values] 1]
+    if {$wide} {set ysd [expr {$ysd + $w / 2.0 - 0.75}]}
+    findlabel $first_source
+    set pitch [expr {[lindex [box values] 0] - $xd}]
+    findlabel $first_gate
+    set yg [lindex [box values] 1]
+    set strips {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend strips [expr {$xd + $k * $pitch}]
+    }
+    set gates {}
+    for {set k 0} {$k < $nf} {incr k} {
+        lappend gates [expr {$xd + ($k + 0.5) * $pitch}]
+    }
+    if {$narrow} {
+        foreach x $strips {rect m1 [expr {$x-0.15}] [expr {$ysd-0.16}] [expr {$x+0.15}] [expr {$ysd+0.16}]}
+        foreach x $gates {rect m1 [expr {$x-0.15}] [expr {$yg-0.16}] [expr {$x+0.15}] [expr {$yg+0.16}]}
+    }
+    set cell_info($name) [dict create type mos l $l bbox $bbox ring $ring \
+        strips $strips ysd $ysd gates $gates yg $yg]
+    save $name
+}
+
+proc res_cell {name w l} {
+    global cell_info
+    load $name
+    box values 0 0 0 0
+    # Use no bar contacts: the kit's fail CntB.h1.
+    sg13g2::rppd_draw [dict merge [sg13g2::rppd_defaults] [list w $w l $l bar 0 doports 1]]
+    set ring [property FIXED_BBOX]
+    select top cell
+    set bbox [box values]
+    findlabel R1
+    set y1 [lindex [box values] 1]
+    findlabel R2
+    set y2 [lindex [box values] 1]
+    set cell_info($name) [dict create type res w $w bbox $bbox ring $ring y1 $y1 y2 $y2]
+    save $name
+}
+
+proc cap_cell {name w} {
+    global cell_info
+    load $name
+    box values 0 0 0 0
+    # Call cap_cmim_draw directly, because the gencell wrapper clips w and l to 30 um.
+    sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] [list w $w l $w doports 1]]
+    select top cell
+    set cell_info($name) [dict create type cap w $w bbox [box values]]
+    save $name
+}
+
+puts "core: drawing the device cells"
+mos_cell n_in     sg13_lv_nmos 2   1    1
+# Contact the cascodes' gates at the top, because a gate stub rising through 15 um of device
+# couples the ref line to the drain.
+mos_cell n_casc   sg13_lv_nmos 15  1.5  2 top
+mos_cell p_mirror sg13_lv_pmos 1   3    1
+mos_cell n_top    sg13_lv_nmos 2.5 0.5  1
+mos_cell n_foot   sg13_lv_nmos 1   2    1
+mos_cell n_pass   sg13_lv_nmos 0.3 0.5  1
+mos_cell p_pass   sg13_lv_pmos 0.3 0.5  1
+mos_cell n_inv    sg13_lv_nmos 0.3 0.13 1
+mos_cell p_inv    sg13_lv_pmos 0.3 0.13 1
+mos_cell p_swhi   sg13_lv_pmos 2   0.13 1
+mos_cell n_swlo   sg13_lv_nmos 1   0.13 1
+res_cell r_lead   1   12
+res_cell r_pre    0.5 48
+cap_cell c_unit   36.5
+cap_cell c_hold   25.8
+
+# measure devices and rows
+# A gap entry {gap gap W} only holds W um of a row free.
+proc device_size {entry} {
+    global cell_info
+    if {[lindex $entry 1] eq "gap"} {return [list [lindex $entry 2] 0.0]}
+    lassign [dict get $cell_info([lindex $entry 1]) bbox] bx1 by1 bx2 by2
+    return [list [expr {$bx2 - $bx1}] [expr {$by2 - $by1}]]
+}
+
+proc band_width {band} {
+    global device_gap
+    set width [expr {-$device_gap}]
+    foreach entry $band {set width [expr {$width + [lindex [device_size $entry] 0] + $device_gap}]}
+    return $width
+}
+
+proc split_band {left right width} {
+    global device_gap
+    set spare [expr {$width - [band_width $left] - [band_width $right] - 2 * $device_gap}]
+    return [concat $left [list [list gap gap $spare]] $right]
+}
+
+# list the devices
+# Each entry holds the instance, its cell, then the nets of d g s b (MOS) or r1 r2 b (rppd).
+proc vdta {tag z xp xn ref} {
+    set fd $tag.fd
+    set fm1 $tag.fm1
+    set fm2 $tag.fm2
+    set sd3 $tag.sd3
+    set sd4 $tag.sd4
+    set sm3 $tag.sm3
+    set sm4 $tag.sm4
+    set sn3 $tag.sn3
+    set sn4 $tag.sn4
+    set xpm $tag.xpm
+    set xnm $tag.xnm
+    set sn3m $tag.sn3m
+    set sn4m $tag.sn4m
+    # Give the cascodes' drains the middle strip: one shared diffusion and no run beside the ring.
+    return [list \
+        cascode [list \
+            [list $tag.mf1 n_casc $fm1 $ref $fd vss] \
+            [list $tag.mf2 n_casc $fm2 $ref $z vss] \
+            [list $tag.ms3 n_casc $sm3 $ref $sd3 vss] \
+            [list $tag.ms4 n_casc $sm4 $ref $sd4 vss]] \
+        mirror [list \
+            [list $tag.mpf1 p_mirror $fd $fd vdd vdd] \
+            [list $tag.mpf2 p_mirror $z $fd vdd vdd] \
+            [list $tag.mps3 p_mirror $sd3 $sd3 vdd vdd] \
+            [list $tag.mp3n p_mirror $sn3 $sd3 vdd vdd] \
+            [list $tag.mpxp p_mirror $xp $sd3 vdd vdd] \
+            [list $tag.mps4 p_mirror $sd4 $sd4 vdd vdd] \
+            [list $tag.mp4n p_mirror $sn4 $sd4 vdd vdd] \
+            [list $tag.mpxn p_mirror $xn $sd4 vdd vdd] \
+            [list $tag.mn3d n_top $sn3 $sn3 $sn3m vss] \
+            [list $tag.mn3db n_foot $sn3m $sn3 vss vss] \
+            [list $tag.mnxn n_top $xn $sn3 $xnm vss] \
+            [list $tag.mnxnb n_foot $xnm $sn3 vss vss] \
+            [list $tag.mn4d n_top $sn4 $sn4 $sn4m vss] \
+            [list $tag.mn4db n_foot $sn4m $sn4 vss vss] \
+            [list $tag.mnxp n_top $xp $sn4 $xpm vss] \
+            [list $tag.mnxpb n_foot $xpm $sn4 vss vss]]]
+}
+
+proc tgate {tag a b on} {
+    return [list \
+        [list $tag.mn n_pass $a $on $b vss] \
+        [list $tag.mp p_pass $b $tag.onb $a vdd] \
+        [list $tag.mni n_inv $tag.onb $on vss vss] \
+        [list $tag.mpi p_inv $tag.onb $on vdd vdd]]
+}
+
+# expand the filter's VDTAs v1 to v3 and the replica's vr, whose p and n are rp and rn
+set vdta_1 [vdta v1 v1 v2 xn1 vcm]
+set vdta_2 [vdta v2 v2 out xn2 vcm]
+set vdta_3 [vdta v3 out xp3 v2 vcm]
+set vdta_r [vdta vr z xp_off xn_off t_cm]
+
+# list the common-centroid input array
+# The 2u/1u F and S input devices of all four VDTAs share this row, so that a process gradient
+# moves the replica's gm as it moves the filter's and the replica's calibration transfers to the
+# filter. Each pair is mirrored about the row's centre, the replica's pairs sit on it, and a
+# dummy closes each end. Columns: d g s b.
+set band_input {
+    {dummy_l n_in vss     vss  vss  vss}
+    {v1.mf1b n_in v1.fm1  in1  tf1  vss}
+    {v1.ms3b n_in v1.sm3  v1   ts1  vss}
+    {v2.mf1b n_in v2.fm1  in3  tf2  vss}
+    {v2.ms3b n_in v2.sm3  v2   ts2  vss}
+    {v3.mf1b n_in v3.fm1  in4  tf3  vss}
+    {v3.ms3b n_in v3.sm3  out  ts3  vss}
+    {vr.mf1b n_in vr.fm1  rp   tfr  vss}
+    {vr.ms3b n_in vr.sm3  z    vdd  vss}
+    {vr.ms4b n_in vr.sm4  t_cm vdd  vss}
+    {vr.mf2b n_in vr.fm2  rn   tfr  vss}
+    {v3.ms4b n_in v3.sm4  vcm  ts3  vss}
+    {v3.mf2b n_in v3.fm2  out  tf3  vss}
+    {v2.ms4b n_in v2.sm4  vcm  ts2  vss}
+    {v2.mf2b n_in v2.fm2  in2  tf2  vss}
+    {v1.ms4b n_in v1.sm4  vcm  ts1  vss}
+    {v1.mf2b n_in v1.fm2  out  tf1  vss}
+    {dummy_r n_in vss     vss  vss  vss}
+}
+
+# put the cascodes beside the array, the replica's next to its pairs
+set band_a [concat \
+    [dict get $vdta_1 cascode] [dict get $vdta_2 cascode] \
+    $band_input \
+    [dict get $vdta_r cascode] [dict get $vdta_3 cascode]]
+
+# put each VDTA's mirrors above its cascodes, the right-hand groups reversed and flush right so
+# that their PMOS sit nearest the cascodes' drains
+set band_b [split_band [dict get $vdta_1 mirror] [lreverse [dict get $vdta_3 mirror]] [band_width $band_a]]
+set band_c [split_band [dict get $vdta_2 mirror] [lreverse [dict get $vdta_r mirror]] [band_width $band_a]]
+
+# collect the idle outputs, lead bars, replica switches and precharge switches
+set band_d [concat \
+    [list \
+        [list dn1 n_foot xn1 xn1 vss vss] \
+        [list dn2 n_foot xn2 xn2 vss vss] \
+        [list dp3 n_foot xp3 xp3 vss vss] \
+        [list r1 r_lead v1 v1c vss] \
+        [list r2 r_lead v2 v2c vss]] \
+    [tgate pcm t_cm rp rep_rst] \
+    [tgate pstep t_step rp rep_run] \
+    [list \
+        [list mn_run n_inv rep_run rep_rst vss vss] \
+        [list mp_run p_inv rep_run rep_rst vdd vdd] \
+        [list mn_pre n_inv pre_b rep_pre vss vss] \
+        [list mp_pre p_inv pre_b rep_pre vdd vdd] \
+        [list sw_hi p_swhi pre_hi pre_b vdd vdd]] \
+    [tgate zn z rn rep_rst] \
+    [list \
+        [list sw_lo n_swlo pre_lo rep_pre vss vss]] \
+    [tgate dummy rn rn rep_run]]
+
+# stand the precharge bars beside the MIM array, so that their 48 um sets no band's height
+set bars {
+    {r_hi r_pre pre_hi z vss}
+    {r_lo r_pre pre_lo z vss}
+}
+
+set bands [list $band_a $band_b $band_c $band_d]
+set ports {vdd vss in1 in2 in3 in4 out vcm tf1 ts1 tf2 ts2 tf3 ts3 t_cm t_step rep_rst rep_pre z tfr}
+
+# list the pins of one device whose bounding box starts at x y
+# A pin is: net x y kind rise, where kind says how its stub starts and rise is the x it rises at.
+proc device_pins {entry x y} {
+    global cell_info
+    lassign $entry inst cell
+    if {$cell eq "gap"} {return {}}
+    set nets [lrange $entry 2 end]
+    set info $cell_info($cell)
+    lassign [dict get $info bbox] bx1 by1 bx2 by2
+    set ox [expr {$x - $bx1}]
+    set oy [expr {$y - $by1}]
+    lassign [dict get $info ring] rx1 ry1 rx2 ry2
+    set pins {}
+    switch [dict get $info type] {
+        mos {
+            lassign $nets d g s b
+            set k 0
+            foreach xs [dict get $info strips] {
+                set sx [expr {$ox + $xs}]
+                lappend pins [list [expr {$k % 2 ? $s : $d}] $sx [expr {$oy + [dict get $info ysd]}] strip $sx]
+                incr k
+            }
+            # Jog the gates of short devices past the source (see the stubs below).
+            set short [expr {[dict get $info l] < 0.44}]
+            set jog [expr {$ox + [lindex [dict get $info strips] end] + 0.6}]
+            foreach xg [dict get $info gates] {
+                set gx [expr {$ox + $xg}]
+                set gy [expr {$oy + [dict get $info yg]}]
+                if {$short} {
+                    lappend pins [list $g $gx $gy jog $jog]
+                } else {
+                    lappend pins [list $g $gx $gy gate $gx]
+                }
+            }
+            lappend pins [list $b [expr {$ox + $rx1}] [expr {$oy + $ry2}] ring [expr {$ox + $rx1}]]
+        }
+        res {
+            lassign $nets r1 r2 b
+            set y1 [dict get $info y1]
+            set y2 [dict get $info y2]
+            set jog [expr {$ox + [dict get $info w] / 2.0 + 0.6}]
+            foreach net [list $r1 $r2] ry [list $y1 $y2] other [list $y2 $y1] {
+                if {$ry > $other} {
+                    lappend pins [list $net $ox [expr {$oy + $ry}] rtop $ox]
+                } else {
+                    lappend pins [list $net $ox [expr {$oy + $ry}] rbottom $jog]
+                }
+            }
+            lappend pins [list $b [expr {$ox + $rx1}] [expr {$oy + $ry2}] ring [expr {$ox + $rx1}]]
+        }
+    }
+    return $pins
+}
+
+proc place_device {entry x y} {
+    global cell_info
+    lassign $entry inst cell
+    if {$cell eq "gap"} return
+    lassign [dict get $cell_info($cell) bbox] bx1 by1 bx2 by2
+    box values 0 0 0 0
+    set use [getcell $cell]
+    select cell $use
+    identify [string map {. _} $inst]
+    select cell [string map {. _} $inst]
+    move to $x $y
+}
+
+load core
+
+# lay out each band's row from x = 0, as yet at y = 0
+# A band is a row of devices with a channel above it. Every terminal rises on a Metal2 stub to its
+# net's Metal3 track in that channel. Devices hang from the row's top edge, so that short devices
+# beside tall ones keep short stubs.
+set band_pins {}
+set band_heights {}
+foreach band $bands {
+    set height [tcl::mathfunc::max {*}[lmap entry $band {lindex [device_size $entry] 1}]]
+    set x 0.0
+    set pins {}
+    foreach entry $band {
+        lassign [device_size $entry] w h
+        set pins [concat $pins [device_pins $entry $x [expr {$height - $h}]]]
+        set x [expr {$x + $w + $device_gap}]
+    }
+    lappend band_pins $pins
+    lappend band_heights $height
+    # check that the stubs of one band clear each other on Metal2
+    set xs [lsort -real [lmap pin $pins {lindex $pin 4}]]
+    for {set i 1} {$i < [llength $xs]} {incr i} {
+        set gap [expr {[lindex $xs $i] - [lindex $xs [expr {$i - 1}]]}]
+        if {$gap < 0.43} {
+            puts stderr "stubs [lindex $xs [expr {$i - 1}]] and [lindex $xs $i] are $gap apart"
+            exit 1
+        }
+    }
+}
+set last_band [expr {[llength $bands] - 1}]
+
+# plan the MIM array and hold cap, as yet at y = 0
+# C1 on the corners, C2 on the edges, Crep in the centre, so that all three share one centroid.
+# There is no room for dummy units at the edges. Top plates: C1 joins through a U of TopMetal1
+# outside the array, C2 through two TopMetal1 lines in the gaps; C2 and Crep leave on TopMetal2.
+set unit_pitch 46.0
+set pad_half [expr {36.5 / 2.0 - 0.2}]
+set plate_half [expr {36.5 / 2.0 + 0.6}]
+set hold_pad_half [expr {25.8 / 2.0 - 0.2}]
+set hold_plate_half [expr {25.8 / 2.0 + 0.6}]
+set hx 16.0
+set ax [expr {$hx + $hold_plate_half + 4.0 + 23.05 + 2.0}]
+set drop [dict create \
+    rn $hx \
+    vss [expr {$hx + 8.0}] \
+    v1c [expr {$ax + 10.0}] \
+    v2c [expr {$ax + $unit_pitch - 8.0}] \
+    z [expr {$ax + 1.5 * $unit_pitch}]]
+
+# plan the precharge bars right of the array, z at their lower ends
+set bar_x [expr {$ax + 2 * $unit_pitch + $pad_half + 4.0 + 1.0 + 3.0}]
+set bar_origin {}
+foreach entry $bars {
+    lassign [dict get $cell_info(r_pre) bbox] bx1 by1 bx2 by2
+    set x [expr {$bar_x - $bx1}]
+    lappend bar_origin $x
+    dict set drop [lindex $entry 2] $x
+    set bar_x [expr {$bar_x + $bx2 - $bx1 + $device_gap}]
+}
+
+# plan the trunks
+# A net with pins in more than one band gets a Metal4 trunk at the mean of its pins, kept clear
+# of the other trunks and of the array's drops.
+set net_pins [dict create]
+set b 0
+foreach pins $band_pins {
+    foreach pin $pins {
+        dict lappend net_pins [lindex $pin 0] [list $b [lindex $pin 4]]
+    }
+    incr b
+}
+dict for {net x} $drop {dict lappend net_pins $net [list $last_band $x]}
+set wanted {}
+dict for {net pins} $net_pins {
+    set in_bands [lsort -unique [lmap pin $pins {lindex $pin 0}]]
+    if {[llength $in_bands] > 1} {
+        set xs [lmap pin $pins {lindex $pin 1}]
+        lappend wanted [list $net [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]]
+    }
+}
+set trunk_x [dict create]
+set taken [dict values $drop]
+foreach item [lsort -real -index 1 $wanted] {
+    lassign $item net x
+    set clear 0
+    while {!$clear} {
+        set clear 1
+        foreach t $taken {
+            if {abs($t - $x) < $trunk_pitch} {
+                set x [expr {$t + $trunk_pitch}]
+                set clear 0
+            }
+        }
+    }
+    dict set trunk_x $net $x
+    lappend taken $x
+}
+
+# pack the channels
+# Stubs are Metal2 and tracks Metal3, so a stub may cross any track: nets share a track
+# wherever their spans leave a gap, first come first served from the left.
+set band_tracks {}
+set band_track_count {}
+set b 0
+foreach pins $band_pins {
+    set span [dict create]
+    foreach pin $pins {dict lappend span [lindex $pin 0] [lindex $pin 4]}
+    if {$b == $last_band} {
+        dict for {net x} $drop {dict lappend span $net $x}
+    }
+    dict for {net xs} $span {
+        if {[dict exists $trunk_x $net]} {dict lappend span $net [dict get $trunk_x $net]}
+    }
+    set intervals {}
+    dict for {net xs} $span {
+        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}]
+        set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.15}]
+        if {$x2 - $x1 < 1.0} {set x2 [expr {$x1 + 1.0}]}
+        lappend intervals [list $net $x1 $x2]
+    }
+    set ends {}
+    set tracks [dict create]
+    foreach item [lsort -real -index 1 $intervals] {
+        lassign $item net x1 x2
+        set t 0
+        while {$t < [llength $ends] && [lindex $ends $t] + $track_gap > $x1} {incr t}
+        if {$t == [llength $ends]} {lappend ends $x2} else {lset ends $t $x2}
+        dict set tracks $net [list $t $x1 $x2]
+    }
+    lappend band_tracks $tracks
+    lappend band_track_count [llength $ends]
+    incr b
+}
+
+# stack the bands
+set band_y {}
+set channel_y {}
+set y 0.0
+foreach height $band_heights count $band_track_count {
+    lappend band_y $y
+    set c [expr {$y + $height + 1.5}]
+    lappend channel_y $c
+    set y [expr {$c + ($count - 1) * $track_pitch + 1.5}]
+}
+set channel_top [expr {$y - 1.5}]
+
+# place the devices
+puts "core: placing [llength [lsearch -all -inline -not -index 1 [concat {*}$bands] gap]] devices in [llength $bands] bands"
+set b 0
+foreach band $bands {
+    set x 0.0
+    set y [lindex $band_y $b]
+    set height [lindex $band_heights $b]
+    foreach entry $band {
+        lassign [device_size $entry] w h
+        place_device $entry $x [expr {$y + $height - $h}]
+        set x [expr {$x + $w + $device_gap}]
+    }
+    incr b
+}
+
+# draw the stubs and tracks
+proc m2stub {x y_from y_to} {
+    global stub_width
+    vwire m2 $x [expr {min($y_from, $y_to) - 0.105}] [expr {max($y_from, $y_to) + 0.105}] $stub_width
+    kitvia via2 $x $y_to
+}
+
+set exit_y [expr {$channel_top + 3.0}]
+
+# place the precharge bars with their lower ends 2 um above the landings
+set drop_top [dict create]
+set bar_y [expr {$exit_y + 2.0 - [dict get $cell_info(r_pre) y2]}]
+foreach entry $bars x $bar_origin {
+    lassign [dict get $cell_info(r_pre) bbox] bx1 by1 bx2 by2
+    place_device $entry [expr {$x + $bx1}] [expr {$bar_y + $by1}]
+    set y_top [expr {$bar_y + [dict get $cell_info(r_pre) y1]}]
+    set y_bottom [expr {$bar_y + [dict get $cell_info(r_pre) y2]}]
+    foreach y [list $y_top $y_bottom] {
+        rect m2 [expr {$x - 0.25}] [expr {$y - 0.2}] [expr {$x + 0.25}] [expr {$y + 0.2}]
+        kitvia via2 $x $y
+    }
+    rect m3 [expr {$x - 0.25}] [expr {$y_top - 0.2}] [expr {$x + 0.25}] [expr {$y_top + 0.2}]
+    kitvia via3 $x $y_top
+    dict set drop_top [lindex $entry 2] $y_top
+    vwire m3 $x $exit_y $y_bottom
+}
+set trunk_ys [dict create]
+set b 0
+foreach pins $band_pins tracks $band_tracks {
+    set dy [lindex $band_y $b]
+    set cy [lindex $channel_y $b]
+    foreach pin $pins {
+        lassign $pin net x y kind jog
+        set y [expr {$y + $dy}]
+        set ty [expr {$cy + [lindex [dict get $tracks $net] 0] * $track_pitch}]
+        switch $kind {
+            strip - gate - rtop {
+                m2stub $x $y $ty
+            }
+            jog {
+                # Take short gates over on Metal3, because a Metal2 stub beside the source would break M2.b.
+                rect m2 [expr {$x - 0.15}] [expr {$y - 0.4}] [expr {$x + 0.15}] [expr {$y + 0.1}]
+                kitvia via2 $x $y
+                hwire m3 $y [expr {$x - 0.15}] [expr {$jog + 0.15}]
+                kitvia via2 $jog $y
+                m2stub $jog $y $ty
+            }
+            ring {
+                kitvia via1 $x $y
+                m2stub $x $y $ty
+            }
+            rbottom {
+                hwire m2 $y [expr {$x - 0.15}] [expr {$jog + 0.1}] 0.3
+                m2stub $jog $y $ty
+            }
+        }
+    }
+    if {$b == $last_band} {
+        dict for {net x} $drop {
+            set ty [expr {$cy + [lindex [dict get $tracks $net] 0] * $track_pitch}]
+            set top [expr {[dict exists $drop_top $net] ? [dict get $drop_top $net] : $exit_y}]
+            vwire m4 $x [expr {$ty - 0.15}] [expr {$top + 0.15}]
+            kitvia via3 $x $ty
+        }
+    }
+    dict for {net track} $tracks {
+        lassign $track t x1 x2
+        set ty [expr {$cy + $t * $track_pitch}]
+        hwire m3 $ty $x1 $x2
+        if {[dict exists $trunk_x $net]} {
+            kitvia via3 [dict get $trunk_x $net] $ty
+            dict lappend trunk_ys $net $ty
+        }
+    }
+    incr b
+}
+
+# draw the trunks
+dict for {net tx} $trunk_x {
+    set ys [dict get $trunk_ys $net]
+    vwire m4 $tx [expr {[tcl::mathfunc::min {*}$ys] - 0.15}] [expr {[tcl::mathfunc::max {*}$ys] + 0.15}]
+}
+
+# label the ports on their lowest tracks
+foreach net $ports {
+    set b 0
+    foreach tracks $band_tracks {
+        if {[dict exists $tracks $net]} {
+            lassign [dict get $tracks $net] t x1 x2
+            set ty [expr {[lindex $channel_y $b] + $t * $track_pitch}]
+            box values $x1 [expr {$ty - 0.105}] [expr {$x1 + 0.3}] [expr {$ty + 0.105}]
+            label $net c m3
+            break
+        }
+        incr b
+    }
+}
+
+# place the MIM array above the last channel
+set ay [expr {$exit_y + 28.0}]
+set hy [expr {$exit_y + 20.0}]
+
+proc place_cap {cell cx cy name} {
+    box values 0 0 0 0
+    set use [getcell $cell]
+    select cell $use
+    identify $name
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    move to [expr {$cx - ($x2 - $x1) / 2.0}] [expr {$cy - ($y2 - $y1) / 2.0}]
+}
+
+foreach {r c name} {0 0 c1a 0 2 c1b 2 0 c1c 2 2 c1d 0 1 c2a 1 0 c2b 1 2 c2c 2 1 c2d 1 1 crep} {
+    place_cap c_unit [expr {$ax + $c * $unit_pitch}] [expr {$ay + $r * $unit_pitch}] $name
+}
+place_cap c_hold $hx $hy chold
+
+# strap the bottom plates
+# Use narrow straps rather than one sheet, so that the top-plate wiring in the gaps sees no vss below.
+for {set i 0} {$i < 3} {incr i} {
+    for {set j 0} {$j < 2} {incr j} {
+        hwire m5 [expr {$ay + $i * $unit_pitch}] [expr {$ax + $j * $unit_pitch}] [expr {$ax + ($j + 1) * $unit_pitch}] 2.0
+        vwire m5 [expr {$ax + $i * $unit_pitch}] [expr {$ay + $j * $unit_pitch}] [expr {$ay + ($j + 1) * $unit_pitch}] 2.0
+    }
+}
+hwire m5 $ay $hx $ax 2.0
+
+# join C1 with a U of TopMetal1
+set left [expr {$ax - $pad_half - 4.0}]
+set right [expr {$ax + 2 * $unit_pitch + $pad_half + 4.0}]
+set bottom [expr {$ay - $pad_half - 4.0}]
+set top_c1 [expr {$ay + 2 * $unit_pitch}]
+vwire m6 $left [expr {$bottom - 1.0}] [expr {$top_c1 + 1.0}] 2.0
+vwire m6 $right [expr {$bottom - 1.0}] [expr {$top_c1 + 1.0}] 2.0
+hwire m6 $bottom [expr {$left - 1.0}] [expr {$right + 1.0}] 2.0
+foreach r {0 2} {
+    set cy [expr {$ay + $r * $unit_pitch}]
+    hwire m6 $cy $left [expr {$ax - $pad_half + 1.0}] 2.0
+    hwire m6 $cy [expr {$ax + 2 * $unit_pitch + $pad_half - 1.0}] $right 2.0
+}
+
+# join C2 with two TopMetal1 lines in the gaps
+set low [expr {$ay + $unit_pitch / 2.0}]
+set high [expr {$ay + 1.5 * $unit_pitch}]
+hwire m6 $low [expr {$ax - 1.0}] [expr {$ax + 2 * $unit_pitch + 1.0}] 2.0
+hwire m6 $high [expr {$ax - 1.0}] [expr {$ax + 2 * $unit_pitch + 1.0}] 2.0
+foreach {c from to} [list 0 $low [expr {$ay + $unit_pitch}] \
+                          2 $low [expr {$ay + $unit_pitch}] \
+                          1 $low $ay \
+                          0 $high [expr {$ay + $unit_pitch}] \
+                          2 $high [expr {$ay + $unit_pitch}] \
+                          1 $high [expr {$ay + 2 * $unit_pitch}]] {
+    vwire m6 [expr {$ax + $c * $unit_pitch}] $from $to 2.0
+}
+
+# bring the plates out to landing pads below the array
+# Each landing steps down TopVia1 and Via4 to Metal4, which drops into the last channel.
+proc landing {x y} {
+    rect m6 [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
+    kitvia via5 $x $y 0.9
+    rect m5 [expr {$x - 0.75}] [expr {$y - 0.75}] [expr {$x + 0.75}] [expr {$y + 0.75}]
+    kitvia via4 $x $y
+}
+proc top_via {x y} {
+    rect m6 [expr {$x - 1.5}] [expr {$y - 1.5}] [expr {$x + 1.5}] [expr {$y + 1.5}]
+    kitvia via6 $x $y 2.0
+}
+
+set x [dict get $drop v1c]
+vwire m6 $x $exit_y $bottom 2.0
+landing $x $exit_y
+
+set x [dict get $drop v2c]
+top_via $x $ay
+vwire m7 $x $exit_y $ay 3.0
+top_via $x $exit_y
+landing $x $exit_y
+
+# Take Crep sideways into the column gap, because a run over a C2 unit would couple z to v2c.
+set x [dict get $drop z]
+set cy [expr {$ay + $unit_pitch}]
+top_via [expr {$ax + $unit_pitch}] $cy
+hwire m7 $cy [expr {$ax + $unit_pitch - 1.5}] [expr {$x + 1.5}] 3.0
+vwire m7 $x $exit_y $cy 3.0
+top_via $x $exit_y
+landing $x $exit_y
+kitvia via3 $x $exit_y
+hwire m3 $exit_y [expr {$x - 0.15}] [expr {[lindex $bar_origin end] + 0.105}]
+
+set x [dict get $drop rn]
+vwire m6 $x $exit_y [expr {$hy - $hold_pad_half + 1.0}] 2.0
+landing $x $exit_y
+
+set x [dict get $drop vss]
+vwire m5 $x [expr {$exit_y - 0.75}] [expr {$hy - $hold_plate_half + 1.0}] 2.0
+kitvia via4 $x $exit_y
+
+# write the library and the GDS
+select top cell
+lassign [box values] x1 y1 x2 y2
+save core
+gds write core.gds
+puts "core: [format %.2f [expr {$x2 - $x1}]] x [format %.2f [expr {$y2 - $y1}]] um, written to $out_dir/core.gds"
+quit -noprompt

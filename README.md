@@ -66,7 +66,7 @@ The output at out is not valid from reset release until about 66 us after done. 
 
 ## Use
 
-You need the IHP SG13G2 kit under $PDK_ROOT, ngspice 45 with its Icarus bridge (d_cosim, ivlng), Icarus Verilog, xschem, Yosys with read_slang, tclsh 8.6, and the sign-off command `signoff`. `signoff` is the project's sign-off: the last line of `signoff run` is its verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed is on the list of open items in signoff/pending.
+You need the IHP SG13G2 kit under $PDK_ROOT, ngspice 45 with its Icarus bridge (d_cosim, ivlng), Icarus Verilog, xschem, Yosys with read_slang, tclsh 8.6, Magic 8.3, Python with KLayout's module (taken from $PYTHON_EXE, else python3), and the sign-off command `signoff`. `signoff` is the project's sign-off: the last line of `signoff run` is its verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed is on the list of open items in signoff/pending.
 
 | Command | What it does |
 |---|---|
@@ -74,10 +74,11 @@ You need the IHP SG13G2 kit under $PDK_ROOT, ngspice 45 with its Icarus bridge (
 | `make test` | runs the measurement tests, then `signoff run` on every configuration in signoff/ with the wall and CPU minutes of each bench run, then prints the open items, ending with a line 'N passed, N failed' |
 | `make sim BENCH=bp CORNER=ss_cold` | runs one bench at one corner; VDD and TEMP move the supply and temperature, and SAMPLES=12 adds the mismatch samples of the rows that have them |
 | `make rules GDS=build/core/core.gds CELL=core` | measures the latch-up tie distance and the wide-metal spaces of one cell of a GDS (see Kit rule check) |
+| `make core` | draws the core with Magic into build/core/core.gds, measures its kit rules (see Kit rule check), then runs signoff/core.toml: DRC, LVS, extraction, the core's Q bench on the extracted netlist and the layout fault |
 
 The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, wcs passives), ff_hot (1.32 V, 70 C, bcs passives), ss_hot (1.08 V, 70 C, wcs) and ff_cold (1.32 V, 0 C, bcs). The last two are the extremes of gm/C that the calibration must span.
 
-make core, make model, make logic and make datasheet are not built yet and say so.
+make model, make logic and make datasheet are not built yet and say so.
 
 ## Kit rule check
 
@@ -109,6 +110,7 @@ Distances along x and y are exact to the database unit. In other directions LU.b
 |---|---|
 | xschem/ | leaf cells (vdta, gmdac, strongarm, rstring, vcmgen, tgate), netlisted by the build |
 | spice/ | the levels above: filter, replica, core, poltune_ana and the top poltune |
+| layout/ | core.tcl, the Magic script that draws the core from the kit's generators, and add_extblock.py, which adds the rppd marker that Magic leaves out of the GDS |
 | rtl/ | poltune_cal, the calibration logic |
 | benches/ | ngspice benches; cal.tcl and idd.tcl run the calibration and supply-current benches, with helpers in run.tcl |
 | meas/ | the f0, Q and gain measurement from AC data, with its tests |

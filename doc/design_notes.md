@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a failure met while designing poltune: what failed, its cause and its fix. Figures name the bench and corner that gave them, and all of them come from the schematic (no layout is drawn yet).
+Each entry is a failure met while designing poltune: what failed, its cause and its fix. Figures name the bench and corner that gave them, and they come from the schematic unless an entry says that they come from the extracted core.
 
 ## Measurement
 
@@ -151,6 +151,22 @@ The 4.9% sigma of the calibrated f0 over 12 samples at tt was split by device gr
 The root-sum-square of the groups is 3.76% with the SAR's quantisation, within the uncertainty of a 12-sample sigma. Combined sample by sample, the all-on runs predict 95.1 to 110.2 kHz against the cal bench's 93.6 to 110.8 kHz for the same seeds.
 
 **The replica's offset stays in the comparison (open).** The largest share was not expected. Auto-zero takes the replica stage's offset out of the ramp's rate, but z starts the ramp at t_cm plus that offset, and the StrongARM compares the absolute z against t_thr, about 204 mV above t_cm. With the replica alone carrying mismatch, the stored offset spreads by 5.8 mV sigma, which moves the calibrated f0 by about 2.8% sigma. The cal bench with the replica's mismatch alone gave 95.4 to 107.2 kHz (sigma 4.0%), three samples outside 95 to 105 kHz, as many as with every group on, while Q stayed within 4.89 to 4.98. The fix is to compare the ramp's increment rather than its level, by storing z's level at the end of auto-zero on the comparator's side. After that the S-stage mirrors lead, for f0 and for Q, and on their own (0.95% and 1.35%) they already exceed the 0.7% allocated to them. The gmdac needs no more area, because the replica follows it.
+
+## Drawn core
+
+The core (filter and replica) is drawn by layout/core.tcl from the kit's own Magic generators, one cell for each device size, placed and wired by the script. The 2u/1u input devices of the F and S pairs of all four VDTAs lie in one row, each pair mirrored about the row's centre, with the replica's two pairs on the centre and a dummy at each end, so that a linear gradient moves the replica's gm as it moves the filter's. The 30u/1.5u cascodes sit beside the row, the mirrors of each VDTA in the bands above it, then the switches and the lead bars. The nine 2 pF units form a 3 by 3 array above, with Crep at its centre, C1 on the corners and C2 on the edges. Every MOS and rppd has the generator's own guard ring, so the largest distance from N+ to a tie is 2.24 um (kit rule check). The core measures 44,052 um2 and passes DRC and LVS (`make core`).
+
+| Net | Extracted capacitance | Estimate on the schematic |
+|---|---|---|
+| z | 55.7 fF | 20 fF |
+| v1 | 23.6 fF | 20 fF |
+| v2 | 48.2 fF | 20 fF |
+| out | 47.9 fF | 20 fF |
+| n of the replica | 38.1 fF | 10 fF |
+
+**The extracted core raised Q by about 7%.** With the 1u by 5u lead bars of the schematic, the core's own bench (core_q, tails fed at 72 nA a unit) gave Q 5.21 to 5.78 over the five corners on the extracted netlist, and the bp bench gave 0.45 to 0.65 dB more gain than on the schematic, 1.91 dB at ff_cold against the 2 dB limit. Deleting groups of capacitors from the extracted netlist (bp, tt, code 32) traced the rise mostly to the S-stage mirror and cascode nodes of VDTA1 and VDTA2 (9 to 21 fF each, half of it to the substrate and the PMOS wells), then their F stages and out. The layout moves that helped were drains of the 30u cascodes on the middle strip of their two fingers, short Metal2 on the cascodes, and each VDTA's mirrors directly above its cascodes. The rest is taken back by the lead: bars of 1u by 12u give Q 4.77 to 5.22 on core_q, and the bp bench on the extracted core gives Q 4.49 to 5.19 and 0.10 to 1.12 dB at codes 11, 32 and 51 over the five corners. A bar of 16u gave Q 4.55 to 4.95 on core_q.
+
+**The replica's extra wiring lowered the calibrated f0 by 2%.** z carries 2.8% of Crep in wiring, against 1.2 to 1.4% on C1 and C2, so the replica ramps slower than the filter's integrators run, and the search lands low: tt calibrated to 97.96 kHz at code 26 on the extracted core against 100.12 kHz at code 27 on the schematic (cal bench). The threshold is placed again on the extracted core (see the ramp sense below).
 
 ## Crossings
 
