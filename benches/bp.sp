@@ -59,18 +59,19 @@ wrdata bp_code11.txt h
 let peak = vecmax(abs(h))
 echo "bp: code 11 peak gain $&peak"
 
-* run code 51, where calibration lands at ss_hot
-echo "bp: code 51"
+* run code 55, where calibration lands at ss_hot
+echo "bp: code 55"
 alterparam b5=1
 alterparam b4=1
 alterparam b3=0
+alterparam b2=1
 reset
 ac dec 200 10k 1meg
 set wr_singlescale
 set wr_vecnames
 let h = v(out)/v(src)
-wrdata bp_code51.txt h
+wrdata bp_code55.txt h
 let peak = vecmax(abs(h))
-echo "bp: code 51 peak gain $&peak"
+echo "bp: code 55 peak gain $&peak"
 .endc
 .end

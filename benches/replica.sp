@@ -1,5 +1,6 @@
 replica ramp ratio and auto-zero residue
 .include ../spice/replica.spice
+.include ../spice/ramp_sense.spice
 
 * supply
 vdd vdd 0 {vdd}
@@ -35,9 +36,10 @@ vts2 ts2 0 0.3
 vtf3 tf3 0 0.3
 vts3 ts3 0 0.3
 
-* replica and its comparator
+* replica, its ramp sense and comparator
 xrep vdd 0 t_cm t_step rep_rst rep_pre z tfr replica
-xcmp vdd 0 z t_thr cmp_clk cmp_q strongarm
+xsense vdd 0 z t_thr rep_rst rep_pre inp inn ramp_sense
+xcmp vdd 0 inp inn cmp_clk cmp_q strongarm
 xw_q cmp_q 0 cparasitic C=5f
 
 * controls through 1 kOhm, 1 ns edges
@@ -59,7 +61,7 @@ rclk clk_src cmp_clk 1k
 xw_clk cmp_clk 0 cparasitic C=5f
 
 .control
-save v(z) v(xrep.n) v(t_cm) v(t_step) v(t_thr) v(cmp_q)
+save v(z) v(xrep.n) v(t_cm) v(t_step) v(t_thr) v(cmp_q) v(inp) v(inn)
 tran 2n 73.5u
 
 * sample each bit at release and strobe, 5 ns before the edge
@@ -68,6 +70,12 @@ meas tran st0 find v(t_step) at=39.995u
 meas tran za0 find v(z) at=39.995u
 meas tran na0 find v(xrep.n) at=39.995u
 meas tran zs0 find v(z) at=47.995u
+meas tran sp0 find v(inp) at=47.995u
+meas tran sn0 find v(inn) at=47.995u
+meas tran spa find v(inp) at=44u
+meas tran spb find v(inp) at=47u
+meas tran zsa find v(z) at=44u
+meas tran zsb find v(z) at=47u
 meas tran th0 find v(t_thr) at=47.995u
 meas tran zm0 find v(z) at=40.7u
 meas tran zn0 find v(z) at=40.3u
@@ -76,15 +84,19 @@ meas tran st1 find v(t_step) at=51.995u
 meas tran za1 find v(z) at=51.995u
 meas tran na1 find v(xrep.n) at=51.995u
 meas tran zs1 find v(z) at=59.995u
+meas tran sp1 find v(inp) at=59.995u
+meas tran sn1 find v(inn) at=59.995u
 meas tran th1 find v(t_thr) at=59.995u
 meas tran cm2 find v(t_cm) at=63.995u
 meas tran st2 find v(t_step) at=63.995u
 meas tran za2 find v(z) at=63.995u
 meas tran na2 find v(xrep.n) at=63.995u
 meas tran zs2 find v(z) at=71.995u
+meas tran sp2 find v(inp) at=71.995u
+meas tran sn2 find v(inn) at=71.995u
 meas tran th2 find v(t_thr) at=71.995u
 
-* report ramp ratio, distance to t_thr, stored offset and residue against bit 0
+* report ramp ratio, distance to t_thr and to the trip point, stored offset and residue against bit 0
 let dv_mv = (st0 - cm0)*1000
 let ramp_ratio_0 = (zs0 - za0)/(st0 - cm0)
 let ramp_ratio_1 = (zs1 - za1)/(st1 - cm1)
@@ -92,6 +104,10 @@ let ramp_ratio_2 = (zs2 - za2)/(st2 - cm2)
 let z_minus_thr_mv_0 = (zs0 - th0)*1000
 let z_minus_thr_mv_1 = (zs1 - th1)*1000
 let z_minus_thr_mv_2 = (zs2 - th2)*1000
+let sense_gain = (spb - spa)/(zsb - zsa)
+let margin_mv_0 = (sp0 - sn0)/sense_gain*1000
+let margin_mv_1 = (sp1 - sn1)/sense_gain*1000
+let margin_mv_2 = (sp2 - sn2)/sense_gain*1000
 let az_offset_mv_0 = (na0 - cm0)*1000
 let az_offset_mv_1 = (na1 - cm1)*1000
 let az_offset_mv_2 = (na2 - cm2)*1000
@@ -108,6 +124,10 @@ echo "ramp_ratio_2 = $&ramp_ratio_2"
 echo "z_minus_thr_mv_0 = $&z_minus_thr_mv_0"
 echo "z_minus_thr_mv_1 = $&z_minus_thr_mv_1"
 echo "z_minus_thr_mv_2 = $&z_minus_thr_mv_2"
+echo "sense_gain = $&sense_gain"
+echo "margin_mv_0 = $&margin_mv_0"
+echo "margin_mv_1 = $&margin_mv_1"
+echo "margin_mv_2 = $&margin_mv_2"
 echo "az_offset_mv_0 = $&az_offset_mv_0"
 echo "az_offset_mv_1 = $&az_offset_mv_1"
 echo "az_offset_mv_2 = $&az_offset_mv_2"

@@ -1,5 +1,6 @@
 poltune loop gain of the out loop
 .include ../spice/filter.spice
+.include ../spice/ramp_sense.spice
 
 * feed supply and bias
 vdd vdd 0 {vdd}
@@ -15,6 +16,7 @@ vcode4 code4 0 0
 vcode5 code5 0 {vdd}
 vrep_on rep_on 0 0
 vrep_rst rep_rst 0 {vdd}
+vrep_pre rep_pre 0 0
 vcmp_clk cmp_clk 0 0
 
 * tie the inputs to vcm through the source impedance
@@ -34,21 +36,21 @@ xfilter vdd vss in1 in2 in3 in4 out out_sense vcm tf1 ts1 tf2 ts2 tf3 ts3 filter
 xdac vdd vss ibias code0 code1 code2 code3 code4 code5 rep_on tf1 ts1 tf2 ts2 tf3 ts3 tfr gmdac
 xvcm vdd vss vcm vcmgen
 
-* replica in its auto-zero phase at code 24, opened at n: the stage drives Crep, the closed z-n switch
-* and the hold capacitor, and n is driven at the balance point found below
+* replica in its auto-zero phase at code 24, opened at n: the stage drives Crep, the ramp sense,
+* the closed z-n switch and the hold capacitor, and n is driven at the balance point found below
 xdac_rep vdd vss ibias_rep c0 c0 c0 c3 c3 c0 vdd parked parked parked parked parked parked tfr gmdac
 ibias_rep vdd ibias_rep 0.5u
 vcode_lo c0 0 0
 vcode_hi c3 0 {vdd}
 vparked parked 0 0.3
 xstring vdd vss vdd t_cm t_step t_thr rstring
-xstage vdd vss t_cm n z xp_off xn_off t_cm tfr vdd vdta
-xw_xp xp_off vss cparasitic C=1f
-xw_xn xn_off vss cparasitic C=1f
+xstage vdd vss t_cm n z x_off t_cm tfr vdd z t_cm vdta
+xw_x x_off vss cparasitic C=1f
 xcrep z vss cap_cmim w=36.5u l=36.5u m=1
 xswitch vdd vss z n_hold vdd tgate
 xhold n_hold vss cap_cmim w=25.8u l=25.8u m=1
-xcmp vdd vss z t_thr vss cmp_q_rep strongarm
+xsense vdd vss z t_thr rep_rst rep_pre inp inn ramp_sense
+xcmp vdd vss inp inn vss cmp_q_rep strongarm
 xw_z z vss cparasitic C=30f
 vn n 0 dc 0.6 ac 0
 xw_n n vss cparasitic C=10f

@@ -164,10 +164,12 @@ the first cut's figures before any of it was built.
        branch current, so at 90 to 180 nA no sizing gives 1% error for under
        a degree of lag.
      - blocks f0_calibrated_mismatch
-     - Open. The spread is split by device group with the kit's per-instance
-       mm_ok (design notes). The fix is by topology and current: rppd source
-       degeneration, fewer mirrors in series on the f0 path, and current
-       moved into the stages that set f0, within supply_current.
+     - Fixed. The split (design notes) found the replica's stored offset
+       first, then the S-stage mirrors. The comparator now judges the
+       ramp's rise from its own start (ramp sense), and the S stage has one
+       output through a single 2u/4u PMOS mirror, so no NMOS mirror is on
+       the f0 path. Twelve samples give 97.73 to 102.47 kHz (sigma 1.51%)
+       on the extracted core. Degeneration was not needed.
      - f0_calibrated_mismatch; bp with 12 samples at a fixed code
    * - C2
      - The calibrated f0 follows the corner: 107.45 kHz at ff_hot,
@@ -189,10 +191,10 @@ the first cut's figures before any of it was built.
        there needs about code 0 for 100 kHz and ss_hot about code 46, so a
        mismatch sample at ff_cold can end the search at 0 with fail.
      - blocks function at a corner under mismatch
-     - Fixed. N0 is 43 with the DAC finger 1.12u against the reference's
-       1u, so codes 8 to 55 span 1.92 in current. The corners land on codes
-       11 (ff_cold) to 51 (ss_hot), and the bp bench runs codes 11, 32 and
-       51.
+     - Fixed. The DAC finger is 1.12u against the reference's 1u, so codes
+       8 to 55 span about 1.9 in current. With N0 at 46 the corners land on
+       codes 11 (ff_cold) to 55 (ss_hot), and the bp bench runs codes 11, 32
+       and 55.
      - function_corners; cal at five corners
    * - C4
      - CI took 79 minutes, 60 of them in idd, with the gate-level logic at
@@ -210,18 +212,17 @@ the first cut's figures before any of it was built.
        landed code. The rows judge Q and gain at five corners only, and a
        redesign for C1 must not raise Q's sensitivity.
      - watch
-     - Open. With the cascoded pairs the twelve samples give Q 4.66 to 6.15
-       and 0.16 to 2.60 dB at their landed codes (design notes), and sample 7
-       is outside both rows' limits. The S-stage mirrors carry nearly all of
-       Q's spread, so their redesign must narrow it.
+     - Fixed. With the one-output S stage the twelve samples give Q 4.83
+       to 5.23 and 0.18 to 1.15 dB at their landed codes (cal bench,
+       extracted core).
      - cal with 12 samples
    * - C6
      - The drawn core needs its own configuration of kind analog, and every
        configuration must include a locked limits file of its own name.
      - blocks the drawn core's check
-     - Open until the core is drawn. signoff/core.limits.toml holds kind
-       analog, the kit and the five corners; signoff/core.toml is to add the
-       core's own row.
+     - Fixed. signoff/core.toml includes signoff/core.limits.toml and adds
+       the core's layout, its Q on the extracted netlist (core_q, 4.65 to
+       5.36) and the layout fault, which LVS catches.
      - signoff run on signoff/core.toml
    * - D1
      - A replica of four F-stage units on four 2 pF units keeps most of its
@@ -268,3 +269,99 @@ the first cut's figures before any of it was built.
        the lead is sized from the gate-to-bulk capacitance, and 15% of it
        is counted in the Q budget.
      - q_untrimmed and bp_gain at five corners
+
+Review of the redesign
+----------------------
+
+The one-output S stage, the ramp sense, the longer warm-up and the drawn core
+were reviewed together, on the working tree before the hold node's wiring was
+changed. Cases E1 to E7 come from that review. Each was shown with runs of
+the benches or scratch decks on the extracted core, or by hand where the
+case says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - E1
+     - In the drawn core the replica's hold node n coupled 7.8 fF to
+       rep_run and 6.2 fF net to the switch controls, on about 1 pF. n
+       jumped 7.2 mV at release at tt (8.8 mV at ff_hot, 5.9 mV at
+       ss_cold) against the 15 mV step, so the ramp halved and the search
+       ended at code 63 with fail at every corner.
+     - blocks f0 rows and function
+     - Fixed. n is wired on the lowest track of each channel with a vss
+       track beside it, its trunk 3 um from any other, and the hold
+       capacitor reaches the switches on a short TopMetal1 line. Its
+       largest couplings to switching nets are now 1.50 fF (rep_run) and
+       1.35 fF (the dummy switch's own inverted gate, which moves the other
+       way), and the cal bench lands inside 95 to 105 kHz at every corner.
+     - f0_calibrated and function rows at five corners (cal, extracted core)
+   * - E2
+     - The S output has one Vgs of headroom: x, sn and the cascode's gate
+       all sit at vcm. At ff_hot, code 26, VDTA3's x cascode has 29.5 mV
+       across it. At ff, 1.32 V, 70 C with wcs passives the bp bench on the
+       extracted core gives Q 4.14 to 4.20, against 4.34 to 4.59 before the
+       redesign. With the mirrors' Q sigma of 0.094, about 7% of parts
+       would read Q under 4 there (hand).
+     - margin of q_untrimmed
+     - Open. Input devices with a larger Vgs (1u/3u or 1u/4u in place of
+       2u/1u) would give the stack about 70 to 85 mV more; this changes the
+       drawn core and its Q, and is not done yet.
+     - q_untrimmed (bp, five corners); bp at that crossing
+   * - E3
+     - The ramp sense refers the comparator's offset to z through a gain of
+       about 0.5 (0.495 to 0.511 over the corners), so its 0.71 mV sigma
+       becomes 1.4 mV at z, 0.58 to 0.64% of f0 against 0.31% before. With
+       the other groups of the split this gives about 1.5% sigma (hand).
+     - margin of f0_calibrated_mismatch
+     - Open. Dropping the StrongARM's two 0.25 pF sampling capacitors, which
+       the floating inputs make redundant, would raise the gain to about
+       0.68; doubling Cs, Ct and their twins to about 0.63 (both hand).
+     - f0_calibrated_mismatch (12 samples)
+   * - E4
+     - The search uses 80 of the 80 allowed cycles. On silicon a reset
+       release inside the first flip-flop's recovery window (0.05 to 0.4 ns)
+       misses an edge, and done comes at edge 81 (hand). No test can show
+       it, because the SystemVerilog has no recovery timing.
+     - margin of cal_cycles
+     - Open. A warm-up of four clocks let the first ramp at ss_hot run 11%
+       fast. Precharging z in the first warm clock did not help in an
+       earlier trial, which points at the start of the replica's tail.
+     - cal_cycles at five corners
+   * - E5
+     - The replica has no S stage, so it cannot see the S mirror's gain.
+       The diode MPS3 sits at Vsd = Vsg, 0.387 V at ff_hot against MPX at
+       0.659 V, and 0.511 V against 0.540 V at ss_cold. With an Early
+       voltage of 20 to 40 V (assumed) the calibrated f0 moves 0.6 to 1.2%
+       between those corners (hand).
+     - margin of f0_calibrated
+     - Open. The calibrated f0 is within 98.3 to 101.2 kHz at the five
+       corners. A replica S stage with its x tied to z, or a cascoded
+       mirror, would remove this term.
+     - f0_calibrated at five corners
+   * - E6
+     - Three benches no longer test what the product does. The replica and
+       stab benches run the schematic replica (ramp ratio 15.70 at code 24
+       against 7.86 on the extraction before E1's fix), the strongarm bench
+       judges the comparator from the string's taps and not through the
+       ramp sense, and the ramp sense is not drawn, so a 10 fF difference
+       between inp and inn would move f0 by about 1% (hand).
+     - coverage
+     - Open. The cal bench runs the extracted core and the ramp sense, and
+       it is the bench that caught E1.
+     - cal
+   * - E7
+     - In weak inversion the input pairs' gm is It/(n UT), so a Vt gradient
+       across the common-centroid row does not move the replica's gm against
+       the filter's. That match rests on the tails (gmdac) and the mirrors.
+     - cosmetic
+     - Accepted. The row serves the pairs' offsets and the layout rule of
+       the specification; the design notes say what the calibration's
+       tracking rests on.
+     - none

@@ -137,15 +137,14 @@ mos_cell n_in     sg13_lv_nmos 2   1    1
 # couples the ref line to the drain.
 mos_cell n_casc   sg13_lv_nmos 15  1.5  2 top
 mos_cell p_mirror sg13_lv_pmos 1   3    1
-mos_cell n_top    sg13_lv_nmos 2.5 0.5  1
-mos_cell n_foot   sg13_lv_nmos 1   2    1
+mos_cell p_s      sg13_lv_pmos 2   4    1
 mos_cell n_pass   sg13_lv_nmos 0.3 0.5  1
 mos_cell p_pass   sg13_lv_pmos 0.3 0.5  1
 mos_cell n_inv    sg13_lv_nmos 0.3 0.13 1
 mos_cell p_inv    sg13_lv_pmos 0.3 0.13 1
 mos_cell p_swhi   sg13_lv_pmos 2   0.13 1
 mos_cell n_swlo   sg13_lv_nmos 1   0.13 1
-res_cell r_lead   1   12
+res_cell r_lead   1   9
 res_cell r_pre    0.5 48
 cap_cell c_unit   36.5
 cap_cell c_hold   25.8
@@ -174,44 +173,25 @@ proc split_band {left right width} {
 
 # list the devices
 # Each entry holds the instance, its cell, then the nets of d g s b (MOS) or r1 r2 b (rppd).
-proc vdta {tag z xp xn ref} {
+proc vdta {tag z x ref} {
     set fd $tag.fd
     set fm1 $tag.fm1
     set fm2 $tag.fm2
     set sd3 $tag.sd3
-    set sd4 $tag.sd4
     set sm3 $tag.sm3
     set sm4 $tag.sm4
-    set sn3 $tag.sn3
-    set sn4 $tag.sn4
-    set xpm $tag.xpm
-    set xnm $tag.xnm
-    set sn3m $tag.sn3m
-    set sn4m $tag.sn4m
     # Give the cascodes' drains the middle strip: one shared diffusion and no run beside the ring.
     return [list \
         cascode [list \
             [list $tag.mf1 n_casc $fm1 $ref $fd vss] \
             [list $tag.mf2 n_casc $fm2 $ref $z vss] \
             [list $tag.ms3 n_casc $sm3 $ref $sd3 vss] \
-            [list $tag.ms4 n_casc $sm4 $ref $sd4 vss]] \
+            [list $tag.ms4 n_casc $sm4 $ref $x vss]] \
         mirror [list \
             [list $tag.mpf1 p_mirror $fd $fd vdd vdd] \
             [list $tag.mpf2 p_mirror $z $fd vdd vdd] \
-            [list $tag.mps3 p_mirror $sd3 $sd3 vdd vdd] \
-            [list $tag.mp3n p_mirror $sn3 $sd3 vdd vdd] \
-            [list $tag.mpxp p_mirror $xp $sd3 vdd vdd] \
-            [list $tag.mps4 p_mirror $sd4 $sd4 vdd vdd] \
-            [list $tag.mp4n p_mirror $sn4 $sd4 vdd vdd] \
-            [list $tag.mpxn p_mirror $xn $sd4 vdd vdd] \
-            [list $tag.mn3d n_top $sn3 $sn3 $sn3m vss] \
-            [list $tag.mn3db n_foot $sn3m $sn3 vss vss] \
-            [list $tag.mnxn n_top $xn $sn3 $xnm vss] \
-            [list $tag.mnxnb n_foot $xnm $sn3 vss vss] \
-            [list $tag.mn4d n_top $sn4 $sn4 $sn4m vss] \
-            [list $tag.mn4db n_foot $sn4m $sn4 vss vss] \
-            [list $tag.mnxp n_top $xp $sn4 $xpm vss] \
-            [list $tag.mnxpb n_foot $xpm $sn4 vss vss]]]
+            [list $tag.mps3 p_s $sd3 $sd3 vdd vdd] \
+            [list $tag.mpx p_s $x $sd3 vdd vdd]]]
 }
 
 proc tgate {tag a b on} {
@@ -223,10 +203,10 @@ proc tgate {tag a b on} {
 }
 
 # expand the filter's VDTAs v1 to v3 and the replica's vr, whose p and n are rp and rn
-set vdta_1 [vdta v1 v1 v2 xn1 vcm]
-set vdta_2 [vdta v2 v2 out xn2 vcm]
-set vdta_3 [vdta v3 out xp3 v2 vcm]
-set vdta_r [vdta vr z xp_off xn_off t_cm]
+set vdta_1 [vdta v1 v1 v2 vcm]
+set vdta_2 [vdta v2 v2 out vcm]
+set vdta_3 [vdta v3 out v2 vcm]
+set vdta_r [vdta vr z x_off t_cm]
 
 # list the common-centroid input array
 # The 2u/1u F and S input devices of all four VDTAs share this row, so that a process gradient
@@ -240,12 +220,12 @@ set band_input {
     {v2.mf1b n_in v2.fm1  in3  tf2  vss}
     {v2.ms3b n_in v2.sm3  v2   ts2  vss}
     {v3.mf1b n_in v3.fm1  in4  tf3  vss}
-    {v3.ms3b n_in v3.sm3  out  ts3  vss}
+    {v3.ms3b n_in v3.sm3  vcm  ts3  vss}
     {vr.mf1b n_in vr.fm1  rp   tfr  vss}
     {vr.ms3b n_in vr.sm3  z    vdd  vss}
     {vr.ms4b n_in vr.sm4  t_cm vdd  vss}
     {vr.mf2b n_in vr.fm2  rn   tfr  vss}
-    {v3.ms4b n_in v3.sm4  vcm  ts3  vss}
+    {v3.ms4b n_in v3.sm4  out  ts3  vss}
     {v3.mf2b n_in v3.fm2  out  tf3  vss}
     {v2.ms4b n_in v2.sm4  vcm  ts2  vss}
     {v2.mf2b n_in v2.fm2  in2  tf2  vss}
@@ -260,17 +240,15 @@ set band_a [concat \
     $band_input \
     [dict get $vdta_r cascode] [dict get $vdta_3 cascode]]
 
-# put each VDTA's mirrors above its cascodes, the right-hand groups reversed and flush right so
-# that their PMOS sit nearest the cascodes' drains
-set band_b [split_band [dict get $vdta_1 mirror] [lreverse [dict get $vdta_3 mirror]] [band_width $band_a]]
-set band_c [split_band [dict get $vdta_2 mirror] [lreverse [dict get $vdta_r mirror]] [band_width $band_a]]
+# put each VDTA's mirrors above its own cascodes, in the same order
+set band_b [split_band \
+    [concat [dict get $vdta_1 mirror] [dict get $vdta_2 mirror]] \
+    [concat [dict get $vdta_r mirror] [dict get $vdta_3 mirror]] [band_width $band_a]]
 
-# collect the idle outputs, lead bars, replica switches and precharge switches
+# collect the lead bars, replica switches and precharge switches
+# Keep the dummy and z-n switches together at the end, so that n stays off the control tracks.
 set band_d [concat \
     [list \
-        [list dn1 n_foot xn1 xn1 vss vss] \
-        [list dn2 n_foot xn2 xn2 vss vss] \
-        [list dp3 n_foot xp3 xp3 vss vss] \
         [list r1 r_lead v1 v1c vss] \
         [list r2 r_lead v2 v2c vss]] \
     [tgate pcm t_cm rp rep_rst] \
@@ -281,10 +259,10 @@ set band_d [concat \
         [list mn_pre n_inv pre_b rep_pre vss vss] \
         [list mp_pre p_inv pre_b rep_pre vdd vdd] \
         [list sw_hi p_swhi pre_hi pre_b vdd vdd]] \
-    [tgate zn z rn rep_rst] \
     [list \
         [list sw_lo n_swlo pre_lo rep_pre vss vss]] \
-    [tgate dummy rn rn rep_run]]
+    [tgate dummy rn rn rep_run] \
+    [tgate zn z rn rep_rst]]
 
 # stand the precharge bars beside the MIM array, so that their 48 um sets no band's height
 set bars {
@@ -292,7 +270,7 @@ set bars {
     {r_lo r_pre pre_lo z vss}
 }
 
-set bands [list $band_a $band_b $band_c $band_d]
+set bands [list $band_a $band_b $band_d]
 set ports {vdd vss in1 in2 in3 in4 out vcm tf1 ts1 tf2 ts2 tf3 ts3 t_cm t_step rep_rst rep_pre z tfr}
 
 # list the pins of one device whose bounding box starts at x y
@@ -404,8 +382,12 @@ set hold_pad_half [expr {25.8 / 2.0 - 0.2}]
 set hold_plate_half [expr {25.8 / 2.0 + 0.6}]
 set hx 16.0
 set ax [expr {$hx + $hold_plate_half + 4.0 + 23.05 + 2.0}]
+# Drop n beside its own switches and bring it over from the hold cap on TopMetal1, clear of v1c.
+set rn_xs [lmap pin [lsearch -all -inline -index 0 [lindex $band_pins end] rn] {lindex $pin 4}]
+set rn_drop [lindex $rn_xs [expr {[llength $rn_xs] / 2}]]
+set rn_drop [expr {min($rn_drop, $ax + 10.0 - 4.0)}]
 set drop [dict create \
-    rn $hx \
+    rn $rn_drop \
     vss [expr {$hx + 8.0}] \
     v1c [expr {$ax + 10.0}] \
     v2c [expr {$ax + $unit_pitch - 8.0}] \
@@ -421,6 +403,12 @@ foreach entry $bars {
     dict set drop [lindex $entry 2] $x
     set bar_x [expr {$bar_x + $bx2 - $bx1 + $device_gap}]
 }
+
+# name the replica's inputs as quiet nets
+# They take the lowest track with vss above it and keep their trunks 3 um from any other,
+# because n holds the auto-zero on 1 pF and a neighbour's edge would kick the ramp.
+set quiet_nets {rp rn}
+set quiet_space 3.0
 
 # plan the trunks
 # A net with pins in more than one band gets a Metal4 trunk at the mean of its pins, kept clear
@@ -443,21 +431,27 @@ dict for {net pins} $net_pins {
     }
 }
 set trunk_x [dict create]
-set taken [dict values $drop]
-foreach item [lsort -real -index 1 $wanted] {
+set taken [lmap x [dict values $drop] {list $x $trunk_pitch}]
+set wanted [lsort -real -index 1 $wanted]
+set wanted [concat [lsearch -all -inline -regexp -index 0 $wanted "^([join $quiet_nets |])\$"] \
+    [lsearch -all -inline -not -regexp -index 0 $wanted "^([join $quiet_nets |])\$"]]
+foreach item $wanted {
     lassign $item net x
+    set own [expr {[lsearch -exact $quiet_nets $net] >= 0 ? $quiet_space : $trunk_pitch}]
     set clear 0
     while {!$clear} {
         set clear 1
-        foreach t $taken {
-            if {abs($t - $x) < $trunk_pitch} {
-                set x [expr {$t + $trunk_pitch}]
+        foreach entry $taken {
+            lassign $entry t space
+            set space [expr {max($space, $own)}]
+            if {abs($t - $x) < $space} {
+                set x [expr {$t + $space}]
                 set clear 0
             }
         }
     }
     dict set trunk_x $net $x
-    lappend taken $x
+    lappend taken [list $x $own]
 }
 
 # pack the channels
@@ -482,17 +476,32 @@ foreach pins $band_pins {
         if {$x2 - $x1 < 1.0} {set x2 [expr {$x1 + 1.0}]}
         lappend intervals [list $net $x1 $x2]
     }
-    set ends {}
+    set order [lsort -real -index 1 $intervals]
+    set first [lsearch -all -inline -regexp -index 0 $order "^([join $quiet_nets |])\$"]
+    if {[llength $first] > 0} {
+        set order [concat [lrange $first 0 0] [lsearch -all -inline -index 0 $order vss] [lrange $first 1 end] \
+            [lsearch -all -inline -not -regexp -index 0 $order "^([join [concat $quiet_nets vss] |])\$"]]
+    }
+    set used {}
     set tracks [dict create]
-    foreach item [lsort -real -index 1 $intervals] {
+    foreach item $order {
         lassign $item net x1 x2
         set t 0
-        while {$t < [llength $ends] && [lindex $ends $t] + $track_gap > $x1} {incr t}
-        if {$t == [llength $ends]} {lappend ends $x2} else {lset ends $t $x2}
+        while {$t < [llength $used]} {
+            set free 1
+            foreach span [lindex $used $t] {
+                lassign $span s1 s2
+                if {$x1 < $s2 + $track_gap && $s1 < $x2 + $track_gap} {set free 0}
+            }
+            if {$free} break
+            incr t
+        }
+        if {$t == [llength $used]} {lappend used {}}
+        lset used $t [concat [lindex $used $t] [list [list $x1 $x2]]]
         dict set tracks $net [list $t $x1 $x2]
     }
     lappend band_tracks $tracks
-    lappend band_track_count [llength $ends]
+    lappend band_track_count [llength $used]
     incr b
 }
 
@@ -584,6 +593,7 @@ foreach pins $band_pins tracks $band_tracks {
         dict for {net x} $drop {
             set ty [expr {$cy + [lindex [dict get $tracks $net] 0] * $track_pitch}]
             set top [expr {[dict exists $drop_top $net] ? [dict get $drop_top $net] : $exit_y}]
+            if {$net eq "rn"} {set top [expr {$exit_y - 1.0}]}
             vwire m4 $x [expr {$ty - 0.15}] [expr {$top + 0.15}]
             kitvia via3 $x $ty
         }
@@ -712,9 +722,12 @@ landing $x $exit_y
 kitvia via3 $x $exit_y
 hwire m3 $exit_y [expr {$x - 0.15}] [expr {[lindex $bar_origin end] + 0.105}]
 
+# Run n 1 um below the other landings, because TopMetal1 beside the C1 ring couples it to v1c.
 set x [dict get $drop rn]
-vwire m6 $x $exit_y [expr {$hy - $hold_pad_half + 1.0}] 2.0
-landing $x $exit_y
+set y [expr {$exit_y - 1.0}]
+vwire m6 $hx $y [expr {$hy - $hold_pad_half + 1.0}] 2.0
+hwire m6 $y [expr {$hx - 1.0}] [expr {$x + 1.0}] 2.0
+landing $x $y
 
 set x [dict get $drop vss]
 vwire m5 $x [expr {$exit_y - 0.75}] [expr {$hy - $hold_plate_half + 1.0}] 2.0

@@ -6,7 +6,7 @@ set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
 set status 0
 
 # measure each code's response
-foreach code {32 11 51} {
+foreach code {32 11 55} {
     set path [file join $folder bp_code$code.txt]
     if {[catch {f0q::measure [f0q::read_ac $path]} result]} {
         puts stderr "Error: code $code: $result"

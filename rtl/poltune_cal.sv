@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module poltune_cal #(
-    parameter int START = 4,
+    parameter int START = 6,
     parameter int SETTLE = 3,
     parameter int RAMP = 8
 ) (
@@ -44,8 +44,10 @@ module poltune_cal #(
     assign run_n = sync[1];
 
     // power the replica and string from the first edge after release
-    // The string's taps need about eight clocks to settle before the first
-    // release, so rep_on does not wait for the synchroniser.
+    // rep_on does not wait for the synchroniser, and the first release comes
+    // ten clocks later. After eight, at ss_hot, the string's taps and the
+    // replica's auto-zero loop, which climbs from near vss, were still
+    // settling, and the first ramp ran 11% fast.
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) rep_on <= 1'b0;
         else        rep_on <= !done;

@@ -3,8 +3,8 @@
 .subckt replica vdd vss t_cm t_step rep_rst rep_pre z tfr
 
 * integrator stage, S stage off
-* ts at vdd keeps the S pair and its mirrors dry.
-xstage vdd vss p n z xp_off xn_off t_cm tfr vdd vdta
+* ts at vdd keeps the S pair and its mirror dry, so the idle x output is left open.
+xstage vdd vss p n z x_off t_cm tfr vdd z t_cm vdta
 
 * Crep, one filter capacitor unit
 xcrep z vss cap_cmim w=36.5u l=36.5u m=1

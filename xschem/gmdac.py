@@ -44,9 +44,9 @@ mos("p", x0 + 600, y0 - 180, "MPY", "pc", "pc", "px", "vdd", "1u", "10u", 1)
 note(x0 + 640, y0 - 320, "two diodes: pc about 2 Vsg below vdd, bits keep 0.3 V or more")
 
 # fixed part and binary bits, cascoded and steered
-# The DAC finger is 1.12u against MPD's 1u, so that N0 = 43 and codes 8 to 55 span the gm/C corners.
+# The DAC finger is 1.12u against MPD's 1u, so that N0 = 46 and codes 8 to 55 span the gm/C corners.
 x1, y1 = 1000, -200
-fixed = 43
+fixed = 46
 finger = 1.12
 width = lambda fingers: f"{round(fingers * finger, 4):g}u"
 mos("p", x1, y1, "MPF", "sf", "pd", "vdd", "vdd", width(fixed), "10u", fixed)

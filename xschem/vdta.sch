@@ -10,11 +10,12 @@ C {iopin.sym} -200 -330 0 0 {name=p2 lab=vss}
 C {ipin.sym} -200 -300 0 0 {name=p3 lab=p}
 C {ipin.sym} -200 -270 0 0 {name=p4 lab=n}
 C {iopin.sym} -200 -240 0 0 {name=p5 lab=z}
-C {opin.sym} -200 -210 0 0 {name=p6 lab=xp}
-C {opin.sym} -200 -180 0 0 {name=p7 lab=xn}
+C {opin.sym} -200 -210 0 0 {name=p6 lab=x}
 C {ipin.sym} -200 -150 0 0 {name=p8 lab=ref}
 C {iopin.sym} -200 -120 0 0 {name=p9 lab=tf}
 C {iopin.sym} -200 -90 0 0 {name=p10 lab=ts}
+C {ipin.sym} -200 -60 0 0 {name=p11 lab=sp}
+C {ipin.sym} -200 -30 0 0 {name=p12 lab=sn}
 
 
 T {F stage} 0 -60 0 0 0.3 0.3 {}
@@ -56,18 +57,12 @@ C {lab_pin.sym} 320 430 0 0 {name=l23 lab=tf}
 C {lab_pin.sym} 320 400 0 0 {name=l24 lab=vss}
 
 T {S stage} 700 -60 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 0 0 0 {name=MPS3 l=3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {diode of branch 3} 740 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 0 0 0 {name=MPS3 l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {diode of branch 3; 2u/4u matches to 1.3% and keeps Vsg under 0.55 V at ss} 740 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 720 30 0 0 {name=l25 lab=sd3}
 C {lab_pin.sym} 680 0 0 0 {name=l26 lab=sd3}
 C {lab_pin.sym} 720 -30 0 0 {name=l27 lab=vdd}
 C {lab_pin.sym} 720 0 0 0 {name=l28 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=MPS4 l=3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {diode of branch 4} 1040 40 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1020 30 0 0 {name=l29 lab=sd4}
-C {lab_pin.sym} 980 0 0 0 {name=l30 lab=sd4}
-C {lab_pin.sym} 1020 -30 0 0 {name=l31 lab=vdd}
-C {lab_pin.sym} 1020 0 0 0 {name=l32 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 200 0 0 {name=MS3 l=1.5u w=30u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {same pair as the F stage, cascode on ref} 740 240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 720 170 0 0 {name=l33 lab=sd3}
@@ -75,94 +70,26 @@ C {lab_pin.sym} 680 200 0 0 {name=l34 lab=ref}
 C {lab_pin.sym} 720 230 0 0 {name=l35 lab=sm3}
 C {lab_pin.sym} 720 200 0 0 {name=l36 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 200 0 0 {name=MS4 l=1.5u w=30u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {matches MS3} 1040 240 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1020 170 0 0 {name=l37 lab=sd4}
+T {matches MS3, drain on x} 1040 240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1020 170 0 0 {name=l37 lab=x}
 C {lab_pin.sym} 980 200 0 0 {name=l38 lab=ref}
 C {lab_pin.sym} 1020 230 0 0 {name=l39 lab=sm4}
 C {lab_pin.sym} 1020 200 0 0 {name=l40 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 400 0 0 {name=MS3B l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {input device} 740 440 0 0 0.2 0.2 {}
 C {lab_pin.sym} 720 370 0 0 {name=l41 lab=sm3}
-C {lab_pin.sym} 680 400 0 0 {name=l42 lab=z}
+C {lab_pin.sym} 680 400 0 0 {name=l42 lab=sp}
 C {lab_pin.sym} 720 430 0 0 {name=l43 lab=ts}
 C {lab_pin.sym} 720 400 0 0 {name=l44 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 400 0 0 {name=MS4B l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {matches MS3B} 1040 440 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1020 370 0 0 {name=l45 lab=sm4}
-C {lab_pin.sym} 980 400 0 0 {name=l46 lab=ref}
+C {lab_pin.sym} 980 400 0 0 {name=l46 lab=sn}
 C {lab_pin.sym} 1020 430 0 0 {name=l47 lab=ts}
 C {lab_pin.sym} 1020 400 0 0 {name=l48 lab=vss}
-
-T {Output mirrors} 1400 -60 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=MPXP l=3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {sources branch 3 into xp} 1440 40 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1420 30 0 0 {name=l49 lab=xp}
-C {lab_pin.sym} 1380 0 0 0 {name=l50 lab=sd3}
-C {lab_pin.sym} 1420 -30 0 0 {name=l51 lab=vdd}
-C {lab_pin.sym} 1420 0 0 0 {name=l52 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 0 0 0 {name=MPXN l=3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {sources branch 4 into xn} 1740 40 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1720 30 0 0 {name=l53 lab=xn}
-C {lab_pin.sym} 1680 0 0 0 {name=l54 lab=sd4}
-C {lab_pin.sym} 1720 -30 0 0 {name=l55 lab=vdd}
-C {lab_pin.sym} 1720 0 0 0 {name=l56 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 0 0 0 {name=MP3N l=3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {branch 3 into its NMOS diode} 2040 40 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2020 30 0 0 {name=l57 lab=sn3}
-C {lab_pin.sym} 1980 0 0 0 {name=l58 lab=sd3}
-C {lab_pin.sym} 2020 -30 0 0 {name=l59 lab=vdd}
-C {lab_pin.sym} 2020 0 0 0 {name=l60 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 0 0 0 {name=MP4N l=3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {branch 4 into its NMOS diode} 2340 40 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2320 30 0 0 {name=l61 lab=sn4}
-C {lab_pin.sym} 2280 0 0 0 {name=l62 lab=sd4}
-C {lab_pin.sym} 2320 -30 0 0 {name=l63 lab=vdd}
-C {lab_pin.sym} 2320 0 0 0 {name=l64 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 200 0 0 {name=MNXP l=0.5u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {sinks branch 4 from xp, self-cascode top} 1440 240 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1420 170 0 0 {name=l65 lab=xp}
-C {lab_pin.sym} 1380 200 0 0 {name=l66 lab=sn4}
-C {lab_pin.sym} 1420 230 0 0 {name=l67 lab=xpm}
-C {lab_pin.sym} 1420 200 0 0 {name=l68 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 200 0 0 {name=MNXN l=0.5u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {sinks branch 3 from xn, self-cascode top} 1740 240 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1720 170 0 0 {name=l69 lab=xn}
-C {lab_pin.sym} 1680 200 0 0 {name=l70 lab=sn3}
-C {lab_pin.sym} 1720 230 0 0 {name=l71 lab=xnm}
-C {lab_pin.sym} 1720 200 0 0 {name=l72 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 200 0 0 {name=MN3D l=0.5u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {NMOS diode of branch 3, top} 2040 240 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2020 170 0 0 {name=l73 lab=sn3}
-C {lab_pin.sym} 1980 200 0 0 {name=l74 lab=sn3}
-C {lab_pin.sym} 2020 230 0 0 {name=l75 lab=sn3m}
-C {lab_pin.sym} 2020 200 0 0 {name=l76 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 200 0 0 {name=MN4D l=0.5u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {NMOS diode of branch 4, top} 2340 240 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2320 170 0 0 {name=l77 lab=sn4}
-C {lab_pin.sym} 2280 200 0 0 {name=l78 lab=sn4}
-C {lab_pin.sym} 2320 230 0 0 {name=l79 lab=sn4m}
-C {lab_pin.sym} 2320 200 0 0 {name=l80 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 400 0 0 {name=MNXPB l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {long bottom sets the mirror match} 1440 440 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1420 370 0 0 {name=l81 lab=xpm}
-C {lab_pin.sym} 1380 400 0 0 {name=l82 lab=sn4}
-C {lab_pin.sym} 1420 430 0 0 {name=l83 lab=vss}
-C {lab_pin.sym} 1420 400 0 0 {name=l84 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 400 0 0 {name=MNXNB l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {matches MNXPB} 1740 440 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1720 370 0 0 {name=l85 lab=xnm}
-C {lab_pin.sym} 1680 400 0 0 {name=l86 lab=sn3}
-C {lab_pin.sym} 1720 430 0 0 {name=l87 lab=vss}
-C {lab_pin.sym} 1720 400 0 0 {name=l88 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 400 0 0 {name=MN3DB l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {matches MNXPB} 2040 440 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2020 370 0 0 {name=l89 lab=sn3m}
-C {lab_pin.sym} 1980 400 0 0 {name=l90 lab=sn3}
-C {lab_pin.sym} 2020 430 0 0 {name=l91 lab=vss}
-C {lab_pin.sym} 2020 400 0 0 {name=l92 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 400 0 0 {name=MN4DB l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {matches MNXPB} 2340 440 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2320 370 0 0 {name=l93 lab=sn4m}
-C {lab_pin.sym} 2280 400 0 0 {name=l94 lab=sn4}
-C {lab_pin.sym} 2320 430 0 0 {name=l95 lab=vss}
-C {lab_pin.sym} 2320 400 0 0 {name=l96 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=MPX l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {matches MPS3, the only mirror between the S pair and x} 1340 40 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1320 30 0 0 {name=l49 lab=x}
+C {lab_pin.sym} 1280 0 0 0 {name=l50 lab=sd3}
+C {lab_pin.sym} 1320 -30 0 0 {name=l51 lab=vdd}
+C {lab_pin.sym} 1320 0 0 0 {name=l52 lab=vdd}

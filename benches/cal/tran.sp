@@ -4,7 +4,7 @@ poltune calibration from reset release to done
 .include $ROOT/spice/poltune_ana.spice
 
 * the runner sets the tone amplitude (tone)
-.param trelease=5.2u tstop=170u ftone=100k
+.param trelease=5.2u tstop=172u ftone=100k
 
 * The analog block comes first, so that its mismatch draws match those of the AC deck.
 xana vdd vss in1 in2 in3 in4 out vcm ibias code0 code1 code2 code3 code4 code5 rep_on rep_rst rep_pre cmp_clk cmp_q poltune_ana
@@ -78,9 +78,9 @@ xbfail fail fail_l drive vss sg13g2_buf_1
 .meas tran out_low min v(out) from={tstop-20u} to={tstop}
 
 .control
-save clk rst_n done fail code0 code1 code2 code3 code4 code5 vdd rep_rst rep_pre cmp_clk cmp_q out xana.z xana.t_thr vdd#branch
+save clk rst_n done fail code0 code1 code2 code3 code4 code5 vdd rep_rst rep_pre cmp_clk cmp_q out xana.z xana.t_thr xana.inp xana.inn vdd#branch
 run
-wrdata calibration.txt v(xana.z) v(xana.t_thr) v(cmp_clk) v(rep_rst) v(cmp_q) v(out)
+wrdata calibration.txt v(xana.z) v(xana.t_thr) v(cmp_clk) v(rep_rst) v(cmp_q) v(out) v(xana.inp) v(xana.inn)
 quit
 .endc
 .end

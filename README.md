@@ -2,7 +2,7 @@
 
 poltune is a self-calibrating gm-C bandpass for the pilot-tone monitor of an optical-link receiver. It is a 100 kHz channel with a Q of 5 that trims its own centre frequency at power-up and draws at most 8 uA. It is drop-in IP on IHP SG13G2, built from sg13_lv MOS, cap_cmim and rppd, for a 1.08 to 1.32 V supply and 0 to 70 C.
 
-The filter is the four-input, single-output voltage-mode biquad made of three voltage differencing transconductance amplifiers (VDTAs) and two grounded 8 pF MIM capacitors, with gmF2 equal to gmS3, so f0 scales with the common gm and Q is set by a tail-current ratio alone. A 6-bit current DAC scales every tail together. At reset release a replica integrator (the same VDTA with a quarter of the capacitance) auto-zeroes, integrates a small step from an rppd string for eight periods of the 1 MHz clock, and a StrongARM comparator judges the ramp against a tap of the same string. A successive-approximation search in SystemVerilog sets the DAC code, then powers the replica, string and comparator down. Because the target is a resistor ratio and the time is eight clock periods, the search locks gm/C to the clock. Q and the bandpass gain are never trimmed.
+The filter is the four-input, single-output voltage-mode biquad made of three voltage differencing transconductance amplifiers (VDTAs) and two grounded 8 pF MIM capacitors, with gmF2 equal to gmS3, so f0 scales with the common gm and Q is set by a tail-current ratio alone. A 6-bit current DAC scales every tail together. At reset release a replica integrator (the same VDTA with a quarter of the capacitance) auto-zeroes, integrates a small step from an rppd string for eight periods of the 1 MHz clock, and a StrongARM comparator judges the ramp's rise from its own start level against a fixed fraction of the supply, set by a MIM ratio (the ramp sense). A successive-approximation search in SystemVerilog sets the DAC code, then powers the replica, string and comparator down. Because the target is a resistor ratio against a capacitor ratio and the time is eight clock periods, the search locks gm/C to the clock. Q and the bandpass gain are never trimmed.
 
 ```
           in1 in2 in3 in4
@@ -17,33 +17,39 @@ The filter is the four-input, single-output voltage-mode biquad made of three vo
  rstring| replica: VDTA, Crep,   |   | poltune_cal  |<-- clk, rst_n
  taps ->| auto-zero switches     |   | (SAR, SV)    |--> done, fail
         +--------+---------------+   +--^-------+---+
-               z |                      | cmp_q | rep_on, rep_rst, cmp_clk
+               z |                      | cmp_q | rep_on, rep_rst, rep_pre, cmp_clk
+        +--------v---------------+      |       |
+ t_thr->| ramp sense: Cs, Ct,    |      |       |
+        | reset switches, step   |      |       |
+        +--------+---------------+      |       |
+        inp, inn |                      |       |
                  +-v--------------------+--+    |
-       t_thr --->| strongarm + latch       |<---+
+                 | strongarm + latch       |<---+
                  +-------------------------+
  vcmgen --> vcm (pin, S-stage reference, 10 pF)
 ```
 
 ## Results
 
-All figures are from the schematic: no layout is drawn yet. Each comes from `signoff sim signoff/poltune.toml BENCH --corner CORNER` of the bench named, run on 25 December 2026 on the circuit of this commit. CI's `signoff run` repeats them. Open rows are listed, with their reasons, in signoff/pending.
+The core (filter and replica) is drawn, and every bench that holds it runs its extracted netlist, capacitance only; the other blocks are schematics. Each figure comes from `signoff sim signoff/poltune.toml BENCH --corner CORNER` of the bench named, run on 25 December 2026 on the circuit of this commit, except supply_current, whose last run was on an earlier drawing of the core. CI's `signoff run` repeats them all. Open rows are listed, with their reasons, in signoff/pending.
 
 | Row | Limit | Value | Where | Corners | Bench |
 |---|---|---|---|---|---|
-| f0_calibrated | 95 to 105 kHz | 96.42 (ss_cold), 97.84 (ss_hot), 100.12 (tt), 102.11 (ff_cold), 103.12 kHz (ff_hot) | schematic | all five | cal |
-| f0_calibrated_mismatch | 95 to 105 kHz, 12 samples | 92.3 to 107.4 kHz, sigma 4.38 kHz, 3 of 12 outside: **open** | schematic | tt | cal, 12 samples |
-| q_untrimmed | 4 to 6 | 4.73 to 5.26 at codes 11, 32 and 51 | schematic | all five | bp |
-| bp_gain | -2 to 2 dB | 0.46 to 1.27 dB at codes 11, 32 and 51 | schematic | all five | bp |
-| cal_cycles | at most 80 | 78 | schematic, logic co-simulated | all five | cal |
-| supply_current | at most 8 uA | 6.057 uA: analog 5.944 uA from 66 us after done, logic 0.113 uA from 5 us after done | schematic, logic as kit cells on transistors in a run of its own | tt | idd |
-| output_noise | at most 300 uV | 237.5 (ss_cold) to 292.5 uV (ff_hot) | schematic | all five | noise |
-| function_typical | 95 to 105 kHz | 100.12 kHz, code 27 | schematic | tt | cal |
-| function_corners | at least 4 codes inside the range | 11 (ff_cold, code 11) to 31 (ss_cold) | schematic | all five | cal |
-| stability | at least 60 degrees | out loop 70.1 (ff_cold) to 74.0; replica auto-zero loop 88.7 to 90.2 | schematic | all five | stab |
+| f0_calibrated | 95 to 105 kHz | 100.51 (ss_cold, code 34), 101.60 (ss_hot, 55), 100.71 (tt, 28), 100.74 (ff_cold, 11), 103.69 kHz (ff_hot, 28) | extracted core | all five | cal |
+| f0_calibrated_mismatch | 95 to 105 kHz, 12 samples | 97.73 to 102.47 kHz, sigma 1.51 kHz, 12 of 12 inside; Q 4.83 to 5.23 and 0.18 to 1.15 dB at the landed codes | extracted core | tt | cal, 12 samples |
+| q_untrimmed | 4 to 6 | 4.35 to 5.19 at codes 11, 32 and 55 | extracted core | all five | bp |
+| bp_gain | -2 to 2 dB | -0.26 to 1.14 dB at codes 11, 32 and 55 | extracted core | all five | bp |
+| cal_cycles | at most 80 | 80 | extracted core, logic co-simulated | all five | cal |
+| supply_current | at most 8 uA | 4.909 uA at code 63 (analog 4.795 uA, logic 0.114 uA) on the drawing before the hold node was rewired, where the search railed; the analog circuit draws about 3.6 uA at the codes it now lands on (cal bench) | extracted core, logic as kit cells on transistors in a run of its own | tt | idd |
+| output_noise | at most 300 uV | 193.9 (ss_cold) to 226.9 uV (ff_hot) | extracted core | all five | noise |
+| function_typical | 95 to 105 kHz | 100.71 kHz, code 28 | extracted core | tt | cal |
+| function_corners | at least 4 codes inside the range | 8 (ss_hot, code 55) to 29 (ss_cold) | extracted core | all five | cal |
+| stability | at least 60 degrees | out loop 69.6 (ff_cold) to 73.2; replica auto-zero loop 87.1 to 88.4 | schematic filter and replica (the loops are opened inside the core) | all five | stab |
 | model_agreement, logic_bench, logic_reset, flow_violations, flow_setup_slack, flow_hold_slack | see the specification | not built yet: **open** | | | |
-| thd_stretch (stretch) | at most 1% | 0.17% | schematic | tt | thd |
-| f0_calibrated_2pct_stretch (stretch) | 98 to 102 kHz | met at tt, missed at ss_cold, ss_hot, ff_cold and ff_hot | schematic | all five | cal |
-| filter_after_done (the project's own) | tone within 5% of its AC amplitude after done | 0.29 (ss_hot) to 1.31% (ff_hot) | schematic | all five | cal |
+| thd_stretch (stretch) | at most 1% | 0.04% | extracted core | tt | thd |
+| f0_calibrated_2pct_stretch (stretch) | 98 to 102 kHz | met at tt, ss_cold, ss_hot and ff_cold, missed at ff_hot (103.69 kHz) | extracted core | all five | cal |
+| filter_after_done (the project's own) | tone within 5% of its AC amplitude after done | 0.58 (ss_hot) to 1.50% (ff_hot) | extracted core | all five | cal |
+| core_q (signoff/core.toml) | 4 to 6 | 4.65 (ff_hot) to 5.36 (ff_cold), tails fed at 72 nA a unit | extracted core | all five | core_q |
 
 ## Ports
 
@@ -109,7 +115,7 @@ Distances along x and y are exact to the database unit. In other directions LU.b
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf cells (vdta, gmdac, strongarm, rstring, vcmgen, tgate), netlisted by the build |
-| spice/ | the levels above: filter, replica, core, poltune_ana and the top poltune |
+| spice/ | the levels above: filter, replica, core, the ramp sense, poltune_ana and the top poltune |
 | layout/ | core.tcl, the Magic script that draws the core from the kit's generators, and add_extblock.py, which adds the rppd marker that Magic leaves out of the GDS |
 | rtl/ | poltune_cal, the calibration logic |
 | benches/ | ngspice benches; cal.tcl and idd.tcl run the calibration and supply-current benches, with helpers in run.tcl |

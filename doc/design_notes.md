@@ -30,6 +30,28 @@ Each entry is a failure met while designing poltune: what failed, its cause and 
 
 **A plain NMOS mirror in the S stage had a 16% gain error** from the difference of its drain voltages. The S-stage NMOS mirrors are self-cascodes (2.5u/0.5u over 1u/2u).
 
+**The S-stage mirrors carried most of the filter's mismatch; the S stage now has one mirror and one output.** The S stage mirrored both branch currents to x+ and x-, so the x+ current passed a PMOS, a PMOS and an NMOS mirror on one branch and a PMOS mirror on the other, and the split below gave 1.35% sigma of f0 to the NMOS mirrors and 0.95% to the PMOS ones. The S pair's gates are now the ports sp and sn, and the drain of the branch-4 cascode is the output x, so that x = gm (sp - sn) with a single PMOS mirror (MPS3 to MPX) on branch 3. VDTA3 senses vcm against out, which gives the x- that it drives into v2. The NMOS mirrors, the second PMOS mirror and the three idle-output diodes are gone, and the S stage draws 1.5 times its tail instead of 3 times. The remaining mirror is 2u/4u, which keeps its error near 1.3% (A_VT 2.2 mV um, gm/I 17 /V at 0.17 uA) without degeneration. Degenerating it to 1 + gm R = 5 would need about 0.24 V of IR, beyond what x at vcm leaves. At 1u/3u the mirror left 1.11% sigma, and at 0.5u/6u or 1u/6u the diode at ss_hot, code 51, took VDTA2's cascode to 10 and 73 mV of Vds. The figures of this entry were taken with 1u by 5u lead bars on the schematic; the bars are now set on the extracted core (Drawn core, below).
+
+The figures below come from the bp bench at tt with 12 samples in a scratch copy whose every device outside the VDTA mirrors has mm_ok=0, and from `signoff sim` at the five corners without samples (schematic). One sample of the old circuit found no operating point, so its figures are over 11 samples.
+
+| Figure (bp, tt, 12 samples, mirrors alone) | before | after |
+|---|---|---|
+| f0 sigma at codes 32, 11, 51 | 1.62%, 1.82%, 1.49% | 0.90%, 1.05%, 0.81% |
+| Q at code 32, range (sigma) | 4.77 to 5.35 (0.191) | 4.85 to 5.14 (0.094) |
+| gain at code 32, range (sigma) | 0.56 to 1.47 dB (0.33) | 0.67 to 1.42 dB (0.23) |
+
+| Corner | Q, codes 11, 32, 51 | gain, dB | noise, uV | out loop margin, deg |
+|---|---|---|---|---|
+| tt | 5.13, 4.99, 4.88 | 0.88 to 0.96 | 214.9 | 72.5 |
+| ss_cold | 5.08, 4.92, 4.80 | 0.72 to 0.86 | 198.0 | 73.4 |
+| ss_hot | 4.92, 4.82, 4.73 | 0.58 to 0.60 | 228.8 | 74.3 |
+| ff_cold | 5.28, 5.14, 5.02 | 1.17 to 1.26 | 208.9 | 70.7 |
+| ff_hot | 4.40, 4.47, 4.47 | -0.26 to 0.21 | 229.6 | 72.5 |
+
+Before the change the same runs gave Q 4.73 to 5.26, 0.46 to 1.27 dB and 237.5 to 292.5 uV. Q at ff_hot fell from about 4.85 to 4.40 to 4.47, because the branch-4 cascode now has x, which sits at its own gate voltage, on its drain. At ff_hot its Vds is only about 70 mV, and the output resistance at x drops. The F stage's z has the same arrangement.
+
+The old x+ path had a systematic gain about 4% above the new one (scratch AC deck, 0.35 uA tail), so f0 at a fixed code is 1.9% (ss) to 4.5% (ff) lower, and the calibrated f0 drops with it, because the replica has no S stage. The cal bench landed on code 27 at tt with 96.72 kHz and on code 31 at ss_cold with 94.54 kHz, a miss of f0_calibrated, against 100.12 and 96.42 kHz before. In a scratch copy with t_thr at unit 446 the landings were 99.19 kHz (tt), 98.93 kHz (ss_hot, code 54), 100.16 kHz (ff_cold), 101.11 kHz (ff_hot) and again 94.54 kHz at code 31 (ss_cold). At ss_cold the first ramp, at code 32, ended 8.7 mV above t_thr, while the later ramps extrapolate to about 1 mV below it at code 32, so the first decision drops the MSB and the search can only reach 31. That is also why ss_cold landed on code 31 in each step of f0 attempt 3 (Whole circuit, below). The supply current in the cal bench at tt, after done, is 3.64 uA for the analog circuit (5.94 uA before, idd bench).
+
 **The loop-gain bench needed a break in the product netlist.** The first filter carried a 0 V source at the n input of VDTA3 so that the stab bench could inject there, which put an ideal element into the product. The filter is now two subcircuits: filter_loop has the n input of VDTA3 as a port of its own, and filter ties it to out. The stab bench opens the loop on filter_loop alone.
 
 ## DAC, vcm and switches
@@ -58,7 +80,7 @@ Each entry is a failure met while designing poltune: what failed, its cause and 
 
 **A strobe held to the sample edge spoiled the residue.** The comparator's sampling caps rejoin z when cmp_clk falls. With cmp_clk high until the sample edge they rejoined after the precharge and left -1.9%. The logic now splits the strobe clock: cmp_clk is high for its first half and rep_pre for its second.
 
-**The string needs eight clocks to settle.** After en rises, the taps settle with about 0.8 us; t_cm is 5 mV short after 4 us and 0.04 mV after 8 us. rep_on now rises on the first clock edge after reset release, without waiting for the synchroniser, and the first release comes eight clocks later. The search takes 78 clocks to done, two more than planned and within the 80 allowed.
+**The string needs eight clocks to settle.** After en rises, the taps settle with about 0.8 us; t_cm is 5 mV short after 4 us and 0.04 mV after 8 us. rep_on now rises on the first clock edge after reset release, without waiting for the synchroniser, and the first release comes eight clocks later. The search takes 78 clocks to done, two more than planned and within the 80 allowed. Two more warm-up clocks were added with the ramp sense (below), so it now takes 80.
 
 **The ramp ratio is about 12.4, not 20.1.** z carries the comparator's input switches and caps (0.38 pF) and the stage's own capacitance besides Crep, and the ramp bends (its end slope is 0.85 to 0.92 of its start, replica bench). t_thr is placed by the cal bench instead of by the plan's formula; one string unit moves f0 by about 1%.
 
@@ -99,7 +121,27 @@ The last line meets f0_calibrated at every corner, with each landing at least 8 
 
 Sample 7 has Q 6.15 and 2.60 dB of gain, outside the Q and gain rows' limits, which judge the five corners without mismatch. The S-stage mirrors carry nearly all of Q's spread (see the split), so their redesign must narrow Q as well as f0.
 
-**Comparing the ramp from its own start level (tried on the first cut, not in the product).** To take the replica's offset out of the comparison, a scratch copy of the first cut placed a ramp-sense stage between z and the StrongARM: 0.5 pF MIM from z to the comparator's input, which a tgate holds at the t_thr tap while rep_rst is high, and on the other input the same parts plus an 88 fF MIM whose far plate steps from vss to vdd at release, so that the comparator flips when z has risen by 0.177 vdd above its own start. The 12 samples at tt then gave 95.55 to 104.83 kHz (sigma 2.98 kHz), all inside 95 to 105 kHz, with the nominal run on code 19 at 100.14 kHz (cal bench, `signoff sim -j 2`, schematic). Two corners got worse: ss_hot calibrated to 86.4 kHz, because the first ramp after power-up runs about 12% fast there while the replica's auto-zero has not settled, and ff_cold landed on code 3. It was not carried onto the cascoded circuit of this commit in time; it is the next step for f0_calibrated_mismatch, with the first ramp at ss_hot mended first.
+**The replica's offset stayed in the comparison; the comparator now judges the ramp's rise (ramp sense).** Auto-zero took the replica's offset out of the ramp's rate, but z started each ramp at t_cm plus that offset, and the StrongARM judged the absolute z against t_thr (about 2.8% sigma of f0, split below). spice/ramp_sense.spice now sits between z and the comparator. A 0.5 pF MIM (Cs) runs from z to the comparator's input inp, which a tgate holds at the t_thr tap during auto-zero and leaves floating from release, so inp carries the rise of z from its own start. The other input inn carries the same capacitors and switch, and its Ct has its far plate on a node that steps from vss to vdd just after release, so the comparator flips when z has risen by vdd Ct/Cs. The comparator's own input load is alike on both sides and drops out of that ratio, and the t_thr tap now sets only the common mode. A first trial on the first cut met the 12 samples (95.55 to 104.83 kHz, sigma 2.98 kHz) but calibrated ss_hot to 86.4 kHz: there the first ramp after power-up ran 11% fast, because the replica's tail and auto-zero loop were still settling eight clocks after rep_on. The warm-up is now ten clocks (START = 6), which mends it at exactly the 80 cycles allowed; a precharge of z in the first warm clock did not help. Ct is placed on the extracted core, at 8.25u square (0.207 vdd).
+
+**f0 attempt 4: one-output S stage, ramp sense, drawn core.** With the three changes above and the core's extracted netlist, Ct was placed so that the 12 samples centre on 100 kHz (8.16u gave a mean of 97.9 kHz, 8.25u gives 100.1 kHz), and N0 moved from 43 to 46 so that ss_hot lands 8 codes from the top (code 58 with N0 = 43; f0 at each corner moved by 0.02 kHz or less). The cal bench at the five corners gives 100.51 kHz at ss_cold (code 34), 101.60 kHz at ss_hot (55), 100.71 kHz at tt (28), 100.74 kHz at ff_cold (11) and 103.69 kHz at ff_hot (28), each in 80 cycles with fail low. With 12 samples at tt the calibrated f0 is 97.73 to 102.47 kHz, mean 100.07 kHz and sigma 1.51 kHz, every sample inside 95 to 105 kHz (`signoff sim ... cal --corner tt --samples 12`, extracted core):
+
+| Sample | code | f0, kHz | Q | gain, dB |
+|---|---|---|---|---|
+| 1 | 27 | 100.69 | 4.900 | 0.77 |
+| 2 | 21 | 98.63 | 4.849 | 0.79 |
+| 3 | 28 | 100.99 | 4.867 | 0.51 |
+| 4 | 29 | 100.23 | 4.843 | 0.67 |
+| 5 | 28 | 100.13 | 5.076 | 1.06 |
+| 6 | 31 | 97.95 | 4.825 | 0.49 |
+| 7 | 28 | 97.73 | 5.231 | 1.15 |
+| 8 | 29 | 102.28 | 4.959 | 1.04 |
+| 9 | 29 | 100.62 | 4.826 | 0.49 |
+| 10 | 28 | 100.04 | 4.955 | 0.65 |
+| 11 | 29 | 102.47 | 4.826 | 0.18 |
+| 12 | 25 | 99.12 | 4.949 | 0.84 |
+
+Q now spreads by 0.12 sigma at the landed codes (0.43 before), and the largest gain is 1.15 dB. What is left of the spread is estimated from the earlier split (not run on this circuit): the filter's mirrors (0.90% at a fixed code), the replica's stage (0.8%), the comparator referred through the sense gain of about 0.5 (0.6%), the gmdac's residue (0.47%) and the SAR's step.
+
 
 **The loop-gain bench searched for the replica's balance at 1.2 V only.** The stab bench finds the n voltage where z equals t_cm by a DC sweep of n from 0.55 to 0.65 V, and at 1.08 V and 1.32 V t_cm (vdd/2) lies outside it, so the bench failed at every corner but tt. It now sweeps 0.45 to 0.75 V in 2 mV steps and then 8 mV around the crossing in 20 uV steps. Phase margins: out loop 78.0 to 80.6 degrees, replica auto-zero loop 88.5 to 90.2 degrees over the five corners (stab bench).
 
@@ -154,19 +196,21 @@ The root-sum-square of the groups is 3.76% with the SAR's quantisation, within t
 
 ## Drawn core
 
-The core (filter and replica) is drawn by layout/core.tcl from the kit's own Magic generators, one cell for each device size, placed and wired by the script. The 2u/1u input devices of the F and S pairs of all four VDTAs lie in one row, each pair mirrored about the row's centre, with the replica's two pairs on the centre and a dummy at each end, so that a linear gradient moves the replica's gm as it moves the filter's. The 30u/1.5u cascodes sit beside the row, the mirrors of each VDTA in the bands above it, then the switches and the lead bars. The nine 2 pF units form a 3 by 3 array above, with Crep at its centre, C1 on the corners and C2 on the edges. Every MOS and rppd has the generator's own guard ring, so the largest distance from N+ to a tie is 2.24 um (kit rule check). The core measures 44,052 um2 and passes DRC and LVS (`make core`).
+The core (filter and replica) is drawn by layout/core.tcl from the kit's own Magic generators, one cell for each device size, placed and wired by the script. The 2u/1u input devices of the F and S pairs of all four VDTAs lie in one row, each pair mirrored about the row's centre, with the replica's two pairs on the centre and a dummy at each end, so that a linear gradient moves the replica's gm as it moves the filter's. The 30u/1.5u cascodes sit beside the row and each VDTA's four mirror devices directly above its cascodes, then the switches and the lead bars. The nine 2 pF units form a 3 by 3 array above, with Crep at its centre, C1 on the corners and C2 on the edges. Every MOS and rppd has the generator's own guard ring, so the largest distance from N+ to a tie is 2.24 um (kit rule check). The core measures 40,724 um2 and passes DRC and LVS (`make core`).
 
 | Net | Extracted capacitance | Estimate on the schematic |
 |---|---|---|
-| z | 55.7 fF | 20 fF |
-| v1 | 23.6 fF | 20 fF |
-| v2 | 48.2 fF | 20 fF |
-| out | 47.9 fF | 20 fF |
-| n of the replica | 38.1 fF | 10 fF |
+| z | 53.7 fF | 20 fF |
+| v1 | 19.7 fF | 20 fF |
+| v2 | 55.6 fF | 20 fF |
+| out | 44.0 fF | 20 fF |
+| n of the replica | 42.5 fF | 10 fF |
 
-**The extracted core raised Q by about 7%.** With the 1u by 5u lead bars of the schematic, the core's own bench (core_q, tails fed at 72 nA a unit) gave Q 5.21 to 5.78 over the five corners on the extracted netlist, and the bp bench gave 0.45 to 0.65 dB more gain than on the schematic, 1.91 dB at ff_cold against the 2 dB limit. Deleting groups of capacitors from the extracted netlist (bp, tt, code 32) traced the rise mostly to the S-stage mirror and cascode nodes of VDTA1 and VDTA2 (9 to 21 fF each, half of it to the substrate and the PMOS wells), then their F stages and out. The layout moves that helped were drains of the 30u cascodes on the middle strip of their two fingers, short Metal2 on the cascodes, and each VDTA's mirrors directly above its cascodes. The rest is taken back by the lead: bars of 1u by 12u give Q 4.77 to 5.22 on core_q, and the bp bench on the extracted core gives Q 4.49 to 5.19 and 0.10 to 1.12 dB at codes 11, 32 and 51 over the five corners. A bar of 16u gave Q 4.55 to 4.95 on core_q.
+**The extracted core raised Q by about 7%.** On the first drawing (VDTA with two S outputs, 1u by 5u lead bars), the core's own bench (core_q, tails fed at 72 nA a unit) gave Q 5.21 to 5.78 over the five corners on the extracted netlist, and the bp bench gave 0.45 to 0.65 dB more gain than on the schematic, 1.91 dB at ff_cold against the 2 dB limit. Deleting groups of capacitors from the extracted netlist (bp, tt, code 32) traced the rise mostly to the S-stage mirror and cascode nodes of VDTA1 and VDTA2 (9 to 21 fF each, half of it to the substrate and the PMOS wells), then their F stages and out. The layout moves that helped were drains of the 30u cascodes on the middle strip of their two fingers, short Metal2 on the cascodes, and each VDTA's mirrors directly above its cascodes. The rest is taken back by the lead bars, whose length is now set on the extracted core. With the one-output VDTA, core_q gave Q 4.95 to 5.16 at tt for bars of 12u to 9u; the bars are 1u by 9u, which gives core_q 4.64 (ff_hot) to 5.35 (ff_cold), and the bp bench on the extracted core Q 4.36 to 5.20 and -0.32 to 1.14 dB at codes 11, 32 and 51 over the five corners.
 
-**The replica's extra wiring lowered the calibrated f0 by 2%.** z carries 2.8% of Crep in wiring, against 1.2 to 1.4% on C1 and C2, so the replica ramps slower than the filter's integrators run, and the search lands low: tt calibrated to 97.96 kHz at code 26 on the extracted core against 100.12 kHz at code 27 on the schematic (cal bench). The threshold is placed again on the extracted core (see the ramp sense below).
+**A control line beside the hold node halved the replica's ramp.** After the VDTA lost its second S output, the core was drawn again with one mirror band, and the whole circuit on that extraction searched to code 63 with fail at every corner (cal bench, ramp sense in place). In the replica, n jumped by 7.3 mV when the auto-zero switch opened, so the pair saw 7 mV of the 15 mV step and the ramp at code 32 rose 138 mV against 275 mV on the schematic (a copy of the cal deck saving the replica's inner nets, tt). The new track order had put n beside rep_run, which rises from 0 to 1.2 V at release, with 7.8 fF between them against about 1 pF of hold capacitor; the first drawing had 2.3 fF there. The hold node is now wired on the lowest track of each channel with a vss track beside it, and its largest couplings to switching nets are 1.50 fF (rep_run) and 1.35 fF (the dummy switch's inverted gate, which moves the other way).
+
+**The replica's extra wiring lowered the calibrated f0 by 2%.** z carries 2.7 to 2.8% of Crep in wiring, against 1.2 to 1.4% on C1 and C2, so the replica ramps slower than the filter's integrators run, and the search lands low. On the first drawing tt calibrated to 97.96 kHz at code 26 on the extracted core, against 100.12 kHz at code 27 on the schematic (cal bench). The threshold is therefore placed on the extracted core.
 
 ## Crossings
 
