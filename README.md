@@ -31,7 +31,7 @@ The filter is the four-input, single-output voltage-mode biquad made of three vo
 
 ## Results
 
-The core (filter and replica) is drawn, and every bench that holds it runs its extracted netlist, capacitance only; the other blocks are schematics. Each figure comes from `signoff sim signoff/poltune.toml BENCH --corner CORNER` of the bench named, run on 25 December 2026 on the circuit of this commit, except supply_current, whose last run was on an earlier drawing of the core. CI's `signoff run` repeats them all. Open rows are listed, with their reasons, in signoff/pending.
+The core (filter and replica) is drawn, and every bench that holds it runs its extracted netlist, capacitance only; the other blocks are schematics. Each figure comes from `signoff sim signoff/poltune.toml BENCH --corner CORNER` of the bench named, run on 25 December 2026 on the circuit of this commit, and supply_current from CI's `signoff run` of that commit, which repeats them all. Open rows are listed, with their reasons, in signoff/pending.
 
 | Row | Limit | Value | Where | Corners | Bench |
 |---|---|---|---|---|---|
@@ -40,7 +40,7 @@ The core (filter and replica) is drawn, and every bench that holds it runs its e
 | q_untrimmed | 4 to 6 | 4.35 to 5.19 at codes 11, 32 and 55 | extracted core | all five | bp |
 | bp_gain | -2 to 2 dB | -0.26 to 1.14 dB at codes 11, 32 and 55 | extracted core | all five | bp |
 | cal_cycles | at most 80 | 80 | extracted core, logic co-simulated | all five | cal |
-| supply_current | at most 8 uA | 4.909 uA at code 63 (analog 4.795 uA, logic 0.114 uA) on the drawing before the hold node was rewired, where the search railed; the analog circuit draws about 3.6 uA at the codes it now lands on (cal bench) | extracted core, logic as kit cells on transistors in a run of its own | tt | idd |
+| supply_current | at most 8 uA | 3.902 uA: analog 3.788 uA from 66 us after done at code 28, logic 0.113 uA from 5 us after done | extracted core, logic as kit cells on transistors in a run of its own | tt | idd |
 | output_noise | at most 300 uV | 193.9 (ss_cold) to 226.9 uV (ff_hot) | extracted core | all five | noise |
 | function_typical | 95 to 105 kHz | 100.71 kHz, code 28 | extracted core | tt | cal |
 | function_corners | at least 4 codes inside the range | 8 (ss_hot, code 55) to 29 (ss_cold) | extracted core | all five | cal |

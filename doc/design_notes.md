@@ -140,7 +140,7 @@ Sample 7 has Q 6.15 and 2.60 dB of gain, outside the Q and gain rows' limits, wh
 | 11 | 29 | 102.47 | 4.826 | 0.18 |
 | 12 | 25 | 99.12 | 4.949 | 0.84 |
 
-Q now spreads by 0.12 sigma at the landed codes (0.43 before), and the largest gain is 1.15 dB. What is left of the spread is estimated from the earlier split (not run on this circuit): the filter's mirrors (0.90% at a fixed code), the replica's stage (0.8%), the comparator referred through the sense gain of about 0.5 (0.6%), the gmdac's residue (0.47%) and the SAR's step.
+Q now spreads by 0.12 sigma at the landed codes (0.43 before), and the largest gain is 1.15 dB. With the S stage drawing 1.5 times its tail instead of 3 times, the supply current at tt is 3.90 uA (idd bench in CI's run of 039b5f0: analog 3.788 uA, logic 0.113 uA), against 6.06 uA before. What is left of the spread is estimated from the earlier split (not run on this circuit): the filter's mirrors (0.90% at a fixed code), the replica's stage (0.8%), the comparator referred through the sense gain of about 0.5 (0.6%), the gmdac's residue (0.47%) and the SAR's step.
 
 
 **The loop-gain bench searched for the replica's balance at 1.2 V only.** The stab bench finds the n voltage where z equals t_cm by a DC sweep of n from 0.55 to 0.65 V, and at 1.08 V and 1.32 V t_cm (vdd/2) lies outside it, so the bench failed at every corner but tt. It now sweeps 0.45 to 0.75 V in 2 mV steps and then 8 mV around the crossing in 20 uV steps. Phase margins: out loop 78.0 to 80.6 degrees, replica auto-zero loop 88.5 to 90.2 degrees over the five corners (stab bench).
