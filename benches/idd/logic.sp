@@ -3,25 +3,21 @@ poltune calibration logic alone on transistors
 .include cells.spice
 .include $ROOT/build/logic/poltune_cal.spice
 
-* the runner sets the stop time (tstop), 45 us after done in the analog run
-.param trelease=5.2u
+* the runner sets the stop time (tstop), 13 us after done in the analog run's time
 
 * supply of the logic alone
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* clock and reset as in the analog run, through 1 kOhm and a pin load
+* clock, reset and comparator decisions of the analog run, through 1 kOhm and a pin load
+* The runner writes them, with the search at five times the clock rate (idd.tcl).
 * A kit buffer between source and clk made this run stop with 'timestep too small' at a
 * clock edge, so the pins are driven straight through the source impedance.
-vclock clock_source 0 pulse(0 {vdd} 0.5u 2n 2n 0.498u 1u)
+.include drive.spice
 rclock clock_source clk 1k
 xw_clk clk vss cparasitic C=5f
-vreset reset_source 0 pwl(0 0 {trelease} 0 {trelease+2n} {vdd})
 rreset reset_source rst_n 1k
 xw_rst rst_n vss cparasitic C=5f
-
-* comparator decisions recorded by the analog run
-.include decisions.spice
 rdecide decide_source cmp_q 1k
 xw_cmp cmp_q vss cparasitic C=5f
 
@@ -58,9 +54,9 @@ xwfail fail vss cparasitic C=5f
 .meas tran end_done find v(done) at={tstop-0.1u}
 .meas tran end_fail find v(fail) at={tstop-0.1u}
 
-* the logic's own supply current over two 20 us windows from 5 us after done
-.meas tran vdd_current avg i(vdd) from={tstop-20u} to={tstop}
-.meas tran vdd_current_before avg i(vdd) from={tstop-40u} to={tstop-20u}
+* the logic's own supply current over two 5 us windows from 3 us after done
+.meas tran vdd_current avg i(vdd) from={tstop-5u} to={tstop}
+.meas tran vdd_current_before avg i(vdd) from={tstop-10u} to={tstop-5u}
 
 .control
 save clk rst_n cmp_q done fail code0 code1 code2 code3 code4 code5 vdd#branch
