@@ -353,9 +353,22 @@ case says so.
        ramp sense, and the ramp sense is not drawn, so a 10 fF difference
        between inp and inn would move f0 by about 1% (hand).
      - coverage
-     - Open. The cal bench runs the extracted core and the ramp sense, and
-       it is the bench that caught E1.
-     - cal
+     - Fixed in part. The replica bench runs the replica inside the
+       extracted core, with the filter idle on its held tails and with the
+       ramp sense and StrongARM of poltune_ana. Its ramp ratio at code 24
+       is 15.65 at tt, 14.72 at ss_cold and 15.74 at ff_hot, 3.8 to 4.3%
+       below the schematic replica, and with the strongarm bench's flip
+       level it gives the cal bench's landed codes within one (hand). The
+       stab bench opens both loops in a copy of the extracted core's netlist
+       and reads the replica loop at the hold node: 68.4 to 71.9 degrees
+       (out loop) and 84.3 to 86.7 degrees (replica loop) over the five
+       corners. The strongarm bench runs the calibration's sequence through
+       the ramp sense. The comparator flips at a rise of z of 0.2068 to
+       0.2071 vdd, within 0.07 mV of the rise at which inp meets inn, with a
+       sense gain of 0.498 to 0.511. The ramp sense is still not drawn.
+     - replica and strongarm benches (tt, ss_cold, ff_hot) and stab (five
+       corners), all on the extracted core where they hold it; stability;
+       cal
    * - E7
      - In weak inversion the input pairs' gm is It/(n UT), so a Vt gradient
        across the common-centroid row does not move the replica's gm against

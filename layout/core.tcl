@@ -120,14 +120,15 @@ proc res_cell {name w l} {
     save $name
 }
 
-proc cap_cell {name w} {
+proc cap_cell {name w {l ""} {doports 1}} {
     global cell_info
+    if {$l eq ""} {set l $w}
     load $name
     box values 0 0 0 0
     # Call cap_cmim_draw directly, because the gencell wrapper clips w and l to 30 um.
-    sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] [list w $w l $w doports 1]]
+    sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] [list w $w l $l doports $doports]]
     select top cell
-    set cell_info($name) [dict create type cap w $w bbox [box values]]
+    set cell_info($name) [dict create type cap w $w l $l bbox [box values]]
     save $name
 }
 
@@ -148,6 +149,14 @@ res_cell r_lead   1   9
 res_cell r_pre    0.5 48
 cap_cell c_unit   36.5
 cap_cell c_hold   25.8
+
+# draw the MIM dummies: strips as long as a unit, and corner squares
+# A strip 10 um wide, just over the 9.5 um gap, gives an edge unit the same neighbour edge, etch
+# loading and fringe field that an inner unit sees, on under a quarter of the MIM of full units.
+set dummy_width 10.0
+cap_cell c_dummy_h 36.5 $dummy_width 0
+cap_cell c_dummy_v $dummy_width 36.5 0
+cap_cell c_dummy_c $dummy_width $dummy_width 0
 
 # measure devices and rows
 # A gap entry {gap gap W} only holds W um of a row free.
@@ -373,15 +382,18 @@ set last_band [expr {[llength $bands] - 1}]
 
 # plan the MIM array and hold cap, as yet at y = 0
 # C1 on the corners, C2 on the edges, Crep in the centre, so that all three share one centroid.
-# There is no room for dummy units at the edges. Top plates: C1 joins through a U of TopMetal1
-# outside the array, C2 through two TopMetal1 lines in the gaps; C2 and Crep leave on TopMetal2.
+# A ring of dummies closes the array, each strip across the same gap as the units. Top plates:
+# C1 joins through a U of TopMetal1 inside the ring, C2 through two TopMetal1 lines in the gaps,
+# and all three leave on TopMetal2.
 set unit_pitch 46.0
 set pad_half [expr {36.5 / 2.0 - 0.2}]
 set plate_half [expr {36.5 / 2.0 + 0.6}]
+set ring_offset [expr {$unit_pitch - 36.5 / 2.0 + $dummy_width / 2.0}]
+set ring_half [expr {$ring_offset + $dummy_width / 2.0 + 0.6}]
 set hold_pad_half [expr {25.8 / 2.0 - 0.2}]
 set hold_plate_half [expr {25.8 / 2.0 + 0.6}]
 set hx 16.0
-set ax [expr {$hx + $hold_plate_half + 4.0 + 23.05 + 2.0}]
+set ax [expr {$hx + $hold_plate_half + 4.0 + $ring_half}]
 # Drop n beside its own switches and bring it over from the hold cap on TopMetal1, clear of v1c.
 set rn_xs [lmap pin [lsearch -all -inline -index 0 [lindex $band_pins end] rn] {lindex $pin 4}]
 set rn_drop [lindex $rn_xs [expr {[llength $rn_xs] / 2}]]
@@ -394,7 +406,7 @@ set drop [dict create \
     z [expr {$ax + 1.5 * $unit_pitch}]]
 
 # plan the precharge bars right of the array, z at their lower ends
-set bar_x [expr {$ax + 2 * $unit_pitch + $pad_half + 4.0 + 1.0 + 3.0}]
+set bar_x [expr {$ax + 2 * $unit_pitch + $ring_half + 3.0}]
 set bar_origin {}
 foreach entry $bars {
     lassign [dict get $cell_info(r_pre) bbox] bx1 by1 bx2 by2
@@ -632,7 +644,7 @@ foreach net $ports {
 }
 
 # place the MIM array above the last channel
-set ay [expr {$exit_y + 28.0}]
+set ay [expr {$exit_y + $ring_half + 5.0}]
 set hy [expr {$exit_y + 20.0}]
 
 proc place_cap {cell cx cy name} {
@@ -650,15 +662,46 @@ foreach {r c name} {0 0 c1a 0 2 c1b 2 0 c1c 2 2 c1d 0 1 c2a 1 0 c2b 1 2 c2c 2 1 
 }
 place_cap c_hold $hx $hy chold
 
-# strap the bottom plates
-# Use narrow straps rather than one sheet, so that the top-plate wiring in the gaps sees no vss below.
-for {set i 0} {$i < 3} {incr i} {
-    for {set j 0} {$j < 2} {incr j} {
-        hwire m5 [expr {$ay + $i * $unit_pitch}] [expr {$ax + $j * $unit_pitch}] [expr {$ax + ($j + 1) * $unit_pitch}] 2.0
-        vwire m5 [expr {$ax + $i * $unit_pitch}] [expr {$ay + $j * $unit_pitch}] [expr {$ay + ($j + 1) * $unit_pitch}] 2.0
+# place the dummies on the ring, at the array's pitch along each side
+set ring [list [expr {-$ring_offset}] 0.0 $unit_pitch [expr {2 * $unit_pitch}] [expr {2 * $unit_pitch + $ring_offset}]]
+set ring_first [lindex $ring 0]
+set ring_last [lindex $ring end]
+set k 0
+foreach dx $ring {
+    foreach dy $ring {
+        set edge_x [expr {$dx == $ring_first || $dx == $ring_last}]
+        set edge_y [expr {$dy == $ring_first || $dy == $ring_last}]
+        if {!$edge_x && !$edge_y} continue
+        set cell [expr {$edge_x && $edge_y ? "c_dummy_c" : ($edge_x ? "c_dummy_v" : "c_dummy_h")}]
+        place_cap $cell [expr {$ax + $dx}] [expr {$ay + $dy}] cdummy$k
+        incr k
     }
 }
-hwire m5 $ay $hx $ax 2.0
+
+# strap the bottom plates, the dummies' too
+# Use narrow straps rather than one sheet, so that the top-plate wiring in the gaps sees no vss below.
+foreach d $ring {
+    hwire m5 [expr {$ay + $d}] [expr {$ax + $ring_first - 1.0}] [expr {$ax + $ring_last + 1.0}] 2.0
+    vwire m5 [expr {$ax + $d}] [expr {$ay + $ring_first - 1.0}] [expr {$ay + $ring_last + 1.0}] 2.0
+}
+hwire m5 $hy $hx [expr {$ax + $ring_first}] 2.0
+
+# tie the dummies' top plates to vss through a TopMetal1 ring and a TopVia1 in every gap
+set x1 [expr {$ax + $ring_first}]
+set x2 [expr {$ax + $ring_last}]
+set y1 [expr {$ay + $ring_first}]
+set y2 [expr {$ay + $ring_last}]
+hwire m6 $y1 [expr {$x1 - 1.0}] [expr {$x2 + 1.0}] 2.0
+hwire m6 $y2 [expr {$x1 - 1.0}] [expr {$x2 + 1.0}] 2.0
+vwire m6 $x1 [expr {$y1 - 1.0}] [expr {$y2 + 1.0}] 2.0
+vwire m6 $x2 [expr {$y1 - 1.0}] [expr {$y2 + 1.0}] 2.0
+for {set k -1} {$k < 3} {incr k} {
+    set d [expr {($k + 0.5) * $unit_pitch}]
+    kitvia via5 [expr {$ax + $d}] $y1 0.9
+    kitvia via5 [expr {$ax + $d}] $y2 0.9
+    kitvia via5 $x1 [expr {$ay + $d}] 0.9
+    kitvia via5 $x2 [expr {$ay + $d}] 0.9
+}
 
 # join C1 with a U of TopMetal1
 set left [expr {$ax - $pad_half - 4.0}]
@@ -701,8 +744,11 @@ proc top_via {x y} {
     kitvia via6 $x $y 2.0
 }
 
+# Take v1c over the bottom dummies on TopMetal2, because TopMetal1 would short it to their plates.
 set x [dict get $drop v1c]
-vwire m6 $x $exit_y $bottom 2.0
+top_via $x $bottom
+vwire m7 $x $exit_y $bottom 3.0
+top_via $x $exit_y
 landing $x $exit_y
 
 set x [dict get $drop v2c]

@@ -44,7 +44,7 @@ The core (filter and replica) is drawn, and every bench that holds it runs its e
 | output_noise | at most 300 uV | 193.9 (ss_cold) to 226.9 uV (ff_hot) | extracted core | all five | noise |
 | function_typical | 95 to 105 kHz | 100.71 kHz, code 28 | extracted core | tt | cal |
 | function_corners | at least 4 codes inside the range | 8 (ss_hot, code 55) to 29 (ss_cold) | extracted core | all five | cal |
-| stability | at least 60 degrees | out loop 69.6 (ff_cold) to 73.2; replica auto-zero loop 87.1 to 88.4 | schematic filter and replica (the loops are opened inside the core) | all five | stab |
+| stability | at least 60 degrees | out loop 68.4 (ff_cold) to 71.9; replica auto-zero loop 84.3 to 86.7, read at the hold node | extracted core, with both loops opened in a copy of its netlist | all five | stab |
 | model_agreement, logic_bench, logic_reset, flow_violations, flow_setup_slack, flow_hold_slack | see the specification | not built yet: **open** | | | |
 | thd_stretch (stretch) | at most 1% | 0.04% | extracted core | tt | thd |
 | f0_calibrated_2pct_stretch (stretch) | 98 to 102 kHz | met at tt, ss_cold, ss_hot and ff_cold, missed at ff_hot (103.69 kHz) | extracted core | all five | cal |
@@ -118,7 +118,7 @@ Distances along x and y are exact to the database unit. In other directions LU.b
 | spice/ | the levels above: filter, replica, core, the ramp sense, poltune_ana and the top poltune |
 | layout/ | core.tcl, the Magic script that draws the core from the kit's generators, and add_extblock.py, which adds the rppd marker that Magic leaves out of the GDS |
 | rtl/ | poltune_cal, the calibration logic |
-| benches/ | ngspice benches; cal.tcl and idd.tcl run the calibration and supply-current benches, with helpers in run.tcl |
+| benches/ | ngspice benches; cal.tcl, idd.tcl and stab.tcl run the calibration, supply-current and loop-gain benches, with helpers in run.tcl |
 | meas/ | the f0, Q and gain measurement from AC data, with its tests |
 | scripts/ | build helpers and the kit rule check |
 | tests/ | test inputs written by the project, the kit rule tests and the planted faults |

@@ -196,7 +196,7 @@ The root-sum-square of the groups is 3.76% with the SAR's quantisation, within t
 
 ## Drawn core
 
-The core (filter and replica) is drawn by layout/core.tcl from the kit's own Magic generators, one cell for each device size, placed and wired by the script. The 2u/1u input devices of the F and S pairs of all four VDTAs lie in one row, each pair mirrored about the row's centre, with the replica's two pairs on the centre and a dummy at each end, so that a linear gradient moves the replica's gm as it moves the filter's. The 30u/1.5u cascodes sit beside the row and each VDTA's four mirror devices directly above its cascodes, then the switches and the lead bars. The nine 2 pF units form a 3 by 3 array above, with Crep at its centre, C1 on the corners and C2 on the edges. Every MOS and rppd has the generator's own guard ring, so the largest distance from N+ to a tie is 2.24 um (kit rule check). The core measures 40,724 um2 and passes DRC and LVS (`make core`).
+The core (filter and replica) is drawn by layout/core.tcl from the kit's own Magic generators, one cell for each device size, placed and wired by the script. The 2u/1u input devices of the F and S pairs of all four VDTAs lie in one row, each pair mirrored about the row's centre, with the replica's two pairs on the centre and a dummy at each end, so that a linear gradient moves the replica's gm as it moves the filter's. The 30u/1.5u cascodes sit beside the row and each VDTA's four mirror devices directly above its cascodes, then the switches and the lead bars. The nine 2 pF units form a 3 by 3 array above, with Crep at its centre, C1 on the corners and C2 on the edges. A ring of dummy MIMs closes the array at its own pitch and gap, 10 um strips along the sides and 10 um squares at the corners, so that the edge units see the same neighbours as Crep. Both plates of every dummy are on vss, the schematic lists them, and LVS drops them as shorted devices. Full units as dummies would have doubled the core's area, and a strip just wider than the 9.5 um gap already gives an edge unit its neighbour's edge. Every MOS and rppd has the generator's own guard ring, so the largest distance from N+ to a tie is 2.24 um (kit rule check). The core measures 53,830 um2 and passes DRC and LVS (`make core`).
 
 | Net | Extracted capacitance | Estimate on the schematic |
 |---|---|---|
@@ -255,3 +255,7 @@ With 12 samples at tt: the replica's ramp ratio is 13.83 to 14.77 (sigma 2.1%) a
 **The replica tail settles slower than two clocks at the hot corners.** After a 16-code step the replica tail reaches 0.1% in up to 2.25 us (ss_hot), beyond the two reset clocks of the plan. The sequence changes the code at the sample edge and gives it three auto-zero clocks, about 3 us, before the ramp starts. No bench yet measures the ramp right after a code step at ss_hot; the replica bench holds its code.
 
 **The strongarm bench lost its sweep when t_thr moved.** The bench ramps z through 8 mV around the t_thr tap, and its centre was still at unit 419 after t_thr moved to unit 429, so the comparator never flipped inside the sweep and the bench failed at every corner. It now centres on unit 429.
+
+**The opened core first carried every cell of the netlist.** The stab bench copies the extracted core into a subcircuit of its own with VDTA3's n input and the replica stage's n input cut off their nets. Its first copy took the text from the core's header to the last .ends of the netlist, because a Tcl regular expression takes the greediness of its first quantifier, so the non-greedy body matched greedily. ngspice ignored the nested cells as redefinitions and warned, and the margins were not affected (70.09 and 85.78 degrees at tt both times). The bench now reads the core line by line up to its own .ends.
+
+**The strongarm bench took the latch's start for a decision.** Through the ramp sense the bench searches for the rise of z at which q sets, cycle by cycle. The SR latch comes out of the operating point with q and qb both at mid-supply, and at ff_hot it resolved high at the first release, before any strobe, so the bench read a flip in the first cycle and stopped with its own error. It now reads q only after the first decision, which must be low. Its idle current was first averaged during a ramp of z, while the inputs moved, and read slightly negative (-0.003 nA at tt, -0.19 nA at ss_cold). It is now averaged late in the auto-zero after the flip, with the inputs still.
