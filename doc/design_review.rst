@@ -310,9 +310,18 @@ case says so.
        redesign. With the mirrors' Q sigma of 0.094, about 7% of parts
        would read Q under 4 there (hand).
      - margin of q_untrimmed
-     - Open. Input devices with a larger Vgs (1u/3u or 1u/4u in place of
-       2u/1u) would give the stack about 70 to 85 mV more; this changes the
-       drawn core and its Q, and is not done yet.
+     - Open. Input devices of 1u/3u or 1u/4u in place of 2u/1u were tried
+       in scratch copies of the bp deck (schematic) and rejected. The
+       cascode's Vds is its own Vgs, because its gate and x both sit at
+       vcm, so it stays at 30.4 mV (ff_hot, code 26) and the 35 to 41 mV
+       that the stack gains at 39 nA all lands on the input device. The
+       full-tail pairs move toward moderate inversion (gm/I 23.3 to 15.6 /V
+       at ff_hot), so Q falls to 3.46 to 4.08 (1u/3u) and 3.36 to 3.93
+       (1u/4u) at tt, ss_cold, ff_hot and that crossing, against 4.03 to
+       4.87, and f0 at a fixed code by 21 to 34%. Narrower cascodes
+       (6u/1.5u to 1.5u/1.5u) gain headroom but lose Q the same way. A fix
+       must raise the cascode's own Vds without moving the pairs' gm/I, and
+       none has been found yet.
      - q_untrimmed (bp, five corners); bp at that crossing
    * - E3
      - The ramp sense refers the comparator's offset to z through a gain of

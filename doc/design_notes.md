@@ -16,7 +16,7 @@ Each entry is a failure met while designing poltune: what failed, its cause and 
 
 **The idd run took an hour, and its stops come from the kit's MOS model.** With the whole circuit and the logic on transistors at reltol 1e-5, idd took 51 to 60 minutes of CI's 67 to 79. Small decks of kit cells at tt (the sign-off's options, 1 MHz clock through 1 kOhm) narrowed the stops down. Four sg13g2_dfrbpq_1 flip-flops that toggle, with their inverters, stopped at 12.0 us on a clock edge. Four flip-flops clocked with fixed data, four latches or four inverters ran through 200 us. So a flip-flop that takes new data is enough, and neither the analog circuit nor the clock buffer is needed. In a copy of the kit's model cards with the PSP gate-current switch off (swigate 0), that deck and three others that had stopped ran through 200 us, while copies with GIDL, impact ionisation or the junction model off stopped as before. The stops therefore follow the PSP gate-tunnelling current of a switching flip-flop. The model source (PSP 103.6) computes the gate-channel current's source-drain partition and its effective drain voltage in separate branches for xg <= 0 and xg > 0, and a step there at a high-impedance node would explain why Newton fails at every step size. That reading was not confirmed by a run. Tolerances, gmin, cshunt, the integration order and the step limit only moved the stop. The logic's gate leakage is about 8.7 nA of its 18 nA at reset (operating points with and without it), so the model cannot be run without it for the supply current. The copy with swigate 0 also landed the logic alone on code 8 with done at 107.5 us, against code 20 at 82.5 us with the kit's model, for the same comparator decisions. That difference was not traced; it is one more reason why no figure uses that copy.
 
-**idd is now two runs.** The analog circuit runs with the logic co-simulated, as in cal (the kit buffers on its own supply, no tone), to 170 us, and records the comparator's decisions. The logic alone then runs as 118 kit cells on transistors, driven by the same clock and reset through 1 kOhm and by those decisions, to 45 us after done, at reltol 1e-5 and a 5 ns step (the setting that ran through). Only gate inputs join the two circuits, so their supply currents add after done. The bench checks that the logic alone lands on the analog run's code with done within 0.1 us of it. In a trial of the logic alone to 170 us (reltol 1e-5, 5 ns step, 39 minutes on one thread) its current over 130 to 150 us and over 150 to 170 us agreed within 0.02%, so a run that stops 45 us after done averages whole clock periods of the same state. At tt the analog run gave 5.8222 uA and that trial 0.11285 uA, 5.935 uA in all against 5.943 uA from the single run on transistors (CI, c5f0984), 0.13% apart. The single run also counted the bench's clock and reset buffers. The synchroniser and rep_on flip-flops, which stay clocked after done, are counted in the logic's current. On the circuit of this commit (cascoded pairs, code 27 at tt) the bench's analog run gave 5.9439 uA and its logic run 0.1131 uA over the first window and 0.1132 uA over the second, 6.057 uA in all, with done at 82.50 us in both runs. That bench run ended on a missing saved vector (fail) after both simulations had finished, so the sum was taken by the bench's script replayed on the two logs; fail is now saved. Its logic run took about 40 minutes on one thread with seven other runs on the machine.
+**idd is now two runs.** The analog circuit runs with the logic co-simulated, as in cal (the kit buffers on its own supply, no tone), to 170 us, and records the comparator's decisions. The logic alone then runs as 118 kit cells on transistors, driven by the same clock and reset through 1 kOhm and by those decisions, to 45 us after done, at reltol 1e-5 and a 5 ns step (the setting that ran through). Only gate inputs join the two circuits, so their supply currents add after done. The bench checks that the logic alone lands on the analog run's code with done within 0.1 us of it. In a trial of the logic alone to 170 us (reltol 1e-5, 5 ns step, 39 minutes on one thread) its current over 130 to 150 us and over 150 to 170 us agreed within 0.02%, so a run that stops 45 us after done averages whole clock periods of the same state. At tt the analog run gave 5.8222 uA and that trial 0.11285 uA, 5.935 uA in all against 5.943 uA from the single run on transistors (CI, c5f0984), 0.13% apart. The single run also counted the bench's clock and reset buffers. The synchroniser and rep_on flip-flops, which stay clocked after done, are counted in the logic's current. On the circuit of this commit (cascoded pairs, code 27 at tt) the bench's analog run gave 5.9439 uA and its logic run 0.1131 uA over the first window and 0.1132 uA over the second, 6.057 uA in all, with done at 82.50 us in both runs. That bench run ended on a missing saved vector (fail) after both simulations had finished, so the sum was taken by the bench's script replayed on the two logs; fail is now saved. Its logic run took about 40 minutes on one thread with seven other runs on the machine. The logic run then took 27.5 of CI's 43 minutes (039b5f0), and about 5 s of it went into each clock edge, against 13 ms for a plain 5 ns step: with 260 edges over 130 us the edges, not the length, set its time. It now runs the search at five times the clock rate and the product's 1 MHz from a falling edge two periods after done, to 13 us after done, and averages two 5 us windows from 3 us after done. The runner writes the clock, reset and decisions as PWL sources on that time base, keeping the first 40 ns after each clock edge at full length, so a decision (about 19 ns after a rising edge at tt) keeps its place before the sampling edge. The bench checks that done rises within 20 ns of the analog run's done on the new time base. At tt the logic drew 0.1133 uA over both windows against 0.1131 uA the old way, and the whole bench gave 3.9017 uA (`signoff sim` of idd at tt, 22 minutes, 18 of them the logic run with two other runs on the machine). In 6 us copies of the logic run, a 10 ns clock edge stopped at 3.1 us and chgtol 1e-13 at 4.8 us, while chgtol 1e-13 with trtol 14 halved the time; no option that loosens the step is used, because the stops come at other times for other decisions.
 
 **The cal transient stepped at the print step.** ngspice's largest internal step defaults to the print step, so every 170 us cal run took at least 34,000 steps. The cal transient now has a 100 ns step limit. At each corner the landed code, the clock cycles and f0 are those of the 5 ns runs (tt 101.33 kHz at code 20, ss_cold 97.17 kHz at code 25, ff_hot 107.45 kHz at code 20, ss_hot 98.43 kHz at code 45, ff_cold 105.95 kHz at code 4, 78 cycles each), and the tone error after done is 0.38%, 0.33%, 0.90%, 0.31% and 1.36%, against 0.11 to 1.02% before. A cal run takes 3.6 to 4.0 minutes on one thread instead of 7 to 8.5 (`signoff sim`, one run per corner).
 
@@ -51,6 +51,17 @@ The figures below come from the bp bench at tt with 12 samples in a scratch copy
 Before the change the same runs gave Q 4.73 to 5.26, 0.46 to 1.27 dB and 237.5 to 292.5 uV. Q at ff_hot fell from about 4.85 to 4.40 to 4.47, because the branch-4 cascode now has x, which sits at its own gate voltage, on its drain. At ff_hot its Vds is only about 70 mV, and the output resistance at x drops. The F stage's z has the same arrangement.
 
 The old x+ path had a systematic gain about 4% above the new one (scratch AC deck, 0.35 uA tail), so f0 at a fixed code is 1.9% (ss) to 4.5% (ff) lower, and the calibrated f0 drops with it, because the replica has no S stage. The cal bench landed on code 27 at tt with 96.72 kHz and on code 31 at ss_cold with 94.54 kHz, a miss of f0_calibrated, against 100.12 and 96.42 kHz before. In a scratch copy with t_thr at unit 446 the landings were 99.19 kHz (tt), 98.93 kHz (ss_hot, code 54), 100.16 kHz (ff_cold), 101.11 kHz (ff_hot) and again 94.54 kHz at code 31 (ss_cold). At ss_cold the first ramp, at code 32, ended 8.7 mV above t_thr, while the later ramps extrapolate to about 1 mV below it at code 32, so the first decision drops the MSB and the search can only reach 31. That is also why ss_cold landed on code 31 in each step of f0 attempt 3 (Whole circuit, below). The supply current in the cal bench at tt, after done, is 3.64 uA for the analog circuit (5.94 uA before, idd bench).
+
+**Larger input devices did not give the S output's cascode its headroom (E2, rejected).** The cascode over x (MS4) has its gate on vcm and its drain on x, which the loop holds at vcm, so its Vds is its own Vgs, whatever sits below it. The 30u/1.5u cascode of a gm/5 stage runs deep in weak inversion, and at ff_hot, code 26, VDTA3's MS4 carries 38.9 nA at 31.1 mV of Vgs, with 30.3 mV across it against a Vdsat of 122.9 mV. VDTA2's F cascode (MF2) has 30.0 mV. Input devices of 1u/3u and 1u/4u in place of 2u/1u were tried to gain the 70 to 85 mV that n Ut ln 6 to ln 8 promises. The narrow, long device's threshold is 31 to 37 mV lower, so the stack gained only 35 to 41 mV at 39 nA, and all of it went to the input device, while MS4 stayed at 30.4 mV. The full-tail pairs moved into moderate inversion and lost a third of their gm/I, while the gm/5 pairs lost a tenth, so the ratio that sets Q moved with them. Q fell below 4 at most codes, and f0 at a fixed code fell by 21 to 34%, which would take the ss_cold landing from code 34 to about code 66 (hand), beyond the DAC, so N0 alone could not re-centre it. The gate capacitance of an input device rose from 5.6 to 16.7 fF (1u/3u) and 24.0 fF (1u/4u) at 386 nA, which adds about 25 fF to out with 1u/3u. Narrower cascodes do raise the cascode's Vds (1.5u/1.5u gives 138.5 mV), but they take it from the input device and cost Q in the same way. The figures come from operating points and bp responses of copies of the `signoff sim --schematic` bp decks with the VDTA's devices resized, checked against the unchanged decks. At 1.5u/1.5u the ss_cold response at code 11 peaked at the edge of the sweep and is left out. The sizes of the project are unchanged.
+
+| Variant, schematic | MS4 of VDTA3, Vds and Vdsat at ff_hot, code 26, mV | gm/I of the full and gm/5 input devices, ff_hot, /V | Q at codes 11, 32, 55, tt, ss_cold, ff_hot and ff 1.32 V 70 C wcs | f0 at a fixed code |
+|---|---|---|---|---|
+| inputs 2u/1u, cascodes 30u/1.5u (as drawn) | 30.3, 122.9 | 23.3, 27.7 | 4.03 to 4.87 | |
+| inputs 1u/3u | 30.4, 122.9 | 15.6, 25.2 | 3.46 to 4.08 | -21 to -28% |
+| inputs 1u/4u | 30.4, 122.9 | 14.3, 24.4 | 3.36 to 3.93 | -26 to -34% |
+| cascodes 6u/1.5u | 97.0, 122.9 | 22.0, 27.3 | 3.70 to 4.39 | -14 to -18% |
+| cascodes 3u/1.5u | 119.8, 123.0 | 20.3, 26.6 | 3.22 to 3.85 | -32 to -39% |
+| cascodes 1.5u/1.5u | 138.5, 123.6 | 18.1, 24.8 | 2.70 to 3.11 | -52 to -61% |
 
 **The loop-gain bench needed a break in the product netlist.** The first filter carried a 0 V source at the n input of VDTA3 so that the stab bench could inject there, which put an ideal element into the product. The filter is now two subcircuits: filter_loop has the n input of VDTA3 as a port of its own, and filter ties it to out. The stab bench opens the loop on filter_loop alone.
 
