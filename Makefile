@@ -52,21 +52,30 @@ rules:
 	@test -n "$(GDS)" -a -n "$(CELL)" || { echo "make rules: give GDS=path CELL=name" >&2; exit 2; }
 	$(PYTHON) scripts/kit_rules.py $(GDS) $(CELL)
 
-# draw the core, then add the EXTBlock that Magic leaves out of the GDS
-layout: build/core/core.gds
+# draw the core, then add the EXTBlock that Magic leaves out of the GDS, and draw the ramp sense
+layout: build/core/core.gds build/ramp_sense/ramp_sense.gds
 
 build/core/core.gds: layout/core.tcl layout/add_extblock.py
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null
 	$(PYTHON) layout/add_extblock.py $@
 
-# check the core: DRC, LVS, extraction and its layout fault
+build/ramp_sense/ramp_sense.gds: layout/ramp_sense.tcl
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ramp_sense.tcl </dev/null
+
+# check the core and the ramp sense: DRC, LVS, extraction and the core's layout fault
 core: all layout
 	$(PYTHON) scripts/kit_rules.py build/core/core.gds core
+	$(PYTHON) scripts/kit_rules.py build/ramp_sense/ramp_sense.gds ramp_sense
 	signoff run signoff/core.toml
 
 # draw the datasheet's picture of the core
 doc/core_layout.png: build/core/core.gds doc/core_layout.py
+	$(PYTHON) doc/core_layout.py $< $@
+
+# draw the picture of the ramp sense with the same script
+doc/ramp_sense_layout.png: build/ramp_sense/ramp_sense.gds doc/core_layout.py
 	$(PYTHON) doc/core_layout.py $< $@
 
 model logic datasheet:

@@ -1,6 +1,5 @@
 replica ramp ratio and auto-zero residue in the drawn core
 .include ../spice/core.spice
-.include ../spice/ramp_sense.spice
 
 * supply and bias
 vdd vdd 0 {vdd}

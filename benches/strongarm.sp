@@ -1,5 +1,4 @@
 strongarm offset through the ramp sense
-.include ../spice/ramp_sense.spice
 
 * supply, comparator fed through an ammeter
 vdd vdd 0 {vdd}

@@ -362,7 +362,7 @@ case says so.
        ramp sense, and the ramp sense is not drawn, so a 10 fF difference
        between inp and inn would move f0 by about 1% (hand).
      - coverage
-     - Fixed in part. The replica bench runs the replica inside the
+     - Fixed. The replica bench runs the replica inside the
        extracted core, with the filter idle on its held tails and with the
        ramp sense and StrongARM of poltune_ana. Its ramp ratio at code 24
        is 15.65 at tt, 14.72 at ss_cold and 15.74 at ff_hot, 3.8 to 4.3%
@@ -374,10 +374,17 @@ case says so.
        corners. The strongarm bench runs the calibration's sequence through
        the ramp sense. The comparator flips at a rise of z of 0.2068 to
        0.2071 vdd, within 0.07 mV of the rise at which inp meets inn, with a
-       sense gain of 0.498 to 0.511. The ramp sense is still not drawn.
+       sense gain of 0.498 to 0.511. The ramp sense is now drawn
+       (layout/ramp_sense.tcl) as a mirror image about its centre, and every
+       bench that holds it runs its extracted netlist. inp carries 14.54 fF
+       of wiring and inn 14.56 fF. Through the extracted ramp sense the
+       comparator flips at 0.2078 vdd against 0.2069 vdd, with a sense gain
+       of 0.5055 (strongarm bench, tt). The cal bench then lands tt on code
+       29 (101.84 kHz, as before) and ff_hot on code 29 (104.85 kHz, one
+       code and 1.2% above the schematic ramp sense).
      - replica and strongarm benches (tt, ss_cold, ff_hot) and stab (five
        corners), all on the extracted core where they hold it; stability;
-       cal
+       cal; DRC and LVS of the ramp sense
    * - E7
      - In weak inversion the input pairs' gm is It/(n UT), so a Vt gradient
        across the common-centroid row does not move the replica's gm against

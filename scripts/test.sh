@@ -29,13 +29,17 @@ echo "test: kit rules (tcltest)"
 tclsh tests/kit_rules.tcl 2>&1 | tee build/kit_rules.log
 add_totals build/kit_rules.log kit_rules
 
-# measure the drawn core's kit rules beside the sign-off runs
-echo "test: kit rules on the drawn core, in the background"
+# measure the drawn cells' kit rules beside the sign-off runs
+echo "test: kit rules on the drawn core and ramp sense, in the background"
 python=${PYTHON_EXE:-python3}
-( start=$(date +%s)
-  "$python" scripts/kit_rules.py build/core/core.gds core > build/kit_rules_core.log 2>&1
-  echo "exit $? after $(( $(date +%s) - start )) s" >> build/kit_rules_core.log ) &
-rules_core=$!
+drawn="core:build/core/core.gds ramp_sense:build/ramp_sense/ramp_sense.gds"
+( for item in $drawn; do
+      cell=${item%%:*}
+      start=$(date +%s)
+      "$python" scripts/kit_rules.py "${item#*:}" "$cell" > "build/kit_rules_$cell.log" 2>&1
+      echo "exit $? after $(( $(date +%s) - start )) s" >> "build/kit_rules_$cell.log"
+  done ) &
+rules_drawn=$!
 
 # every sign-off configuration, whole
 for config in signoff/*.toml; do
@@ -58,15 +62,18 @@ for config in signoff/*.toml; do
     fi
 done
 
-# collect the core's kit rule check
-wait "$rules_core"
-echo "test: kit rules on the drawn core"
-cat build/kit_rules_core.log
-if grep -qx "kit_rules: PASS" build/kit_rules_core.log && grep -q "^exit 0 " build/kit_rules_core.log; then
-    passed=$((passed + 1))
-else
-    failed=$((failed + 1))
-fi
+# collect the drawn cells' kit rule checks
+wait "$rules_drawn"
+for item in $drawn; do
+    cell=${item%%:*}
+    echo "test: kit rules on the drawn $cell"
+    cat "build/kit_rules_$cell.log"
+    if grep -qx "kit_rules: PASS" "build/kit_rules_$cell.log" && grep -q "^exit 0 " "build/kit_rules_$cell.log"; then
+        passed=$((passed + 1))
+    else
+        failed=$((failed + 1))
+    fi
+done
 
 # open items
 echo "test: open items (signoff/pending)"

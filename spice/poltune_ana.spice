@@ -1,6 +1,5 @@
 * poltune_ana
 .include core.spice
-.include ramp_sense.spice
 
 .subckt poltune_ana vdd vss in1 in2 in3 in4 out vcm ibias code0 code1 code2 code3 code4 code5 rep_on rep_rst rep_pre cmp_clk cmp_q
 xcore vdd vss in1 in2 in3 in4 out vcm tf1 ts1 tf2 ts2 tf3 ts3 t_cm t_step rep_rst rep_pre z tfr core

@@ -15,7 +15,9 @@ xct_ramp inp vss cap_cmim w=8.25u l=8.25u m=1
 * comparator flips once z has risen by vdd Ct/Cs. The load of the comparator's own input is
 * alike on both sides and drops out of that ratio.
 * twin of Cs, so that both inputs carry the same capacitance
-xcs_ref inn vss cap_cmim w=18.2u l=18.2u m=1
+* inn is its bottom plate, as inp is Cs's, so both inputs carry the same Metal5 plate to the
+* substrate; the top plate is on vss.
+xcs_ref vss inn cap_cmim w=18.2u l=18.2u m=1
 * Ct, 103.4 fF: sets the threshold at 0.207 vdd, placed by the cal bench on the extracted core; 0.12% mismatch sigma
 * against Cs's 0.055%
 xct inn step cap_cmim w=8.25u l=8.25u m=1
@@ -39,8 +41,4 @@ xmp_delay delay run vdd vdd sg13_lv_pmos w=0.3u l=2u ng=1 m=1
 xmn_step step delay vss vss sg13_lv_nmos w=0.3u l=2u ng=1 m=1
 xmp_step step delay vdd vdd sg13_lv_pmos w=0.3u l=2u ng=1 m=1
 
-* wire loads, estimated
-xw_inp inp vss cparasitic C=10f
-xw_inn inn vss cparasitic C=10f
-xw_step step vss cparasitic C=5f
 .ends ramp_sense

@@ -2,7 +2,6 @@ poltune loop gains in the extracted core
 .include header.spice
 .include cells.spice
 .include core_open.spice
-.include $ROOT/spice/ramp_sense.spice
 
 * feed supply and bias
 vdd vdd 0 {vdd}

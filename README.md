@@ -80,7 +80,7 @@ You need the IHP SG13G2 kit under $PDK_ROOT, ngspice 45 with its Icarus bridge (
 | `make test` | runs the measurement tests, then `signoff run` on every configuration in signoff/ with the wall and CPU minutes of each bench run, then prints the open items, ending with a line 'N passed, N failed' |
 | `make sim BENCH=bp CORNER=ss_cold` | runs one bench at one corner; VDD and TEMP move the supply and temperature, and SAMPLES=12 adds the mismatch samples of the rows that have them |
 | `make rules GDS=build/core/core.gds CELL=core` | measures the latch-up tie distance and the wide-metal spaces of one cell of a GDS (see Kit rule check) |
-| `make core` | draws the core with Magic into build/core/core.gds, measures its kit rules (see Kit rule check), then runs signoff/core.toml: DRC, LVS, extraction, the core's Q bench on the extracted netlist and the layout fault |
+| `make core` | draws the core and the ramp sense with Magic into build/core/core.gds and build/ramp_sense/ramp_sense.gds, measures their kit rules (see Kit rule check), then runs signoff/core.toml: DRC, LVS and extraction of both, the core's Q bench on the extracted netlist and the layout fault |
 
 The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, wcs passives), ff_hot (1.32 V, 70 C, bcs passives), ss_hot (1.08 V, 70 C, wcs) and ff_cold (1.32 V, 0 C, bcs). The last two are the extremes of gm/C that the calibration must span.
 
@@ -116,7 +116,7 @@ Distances along x and y are exact to the database unit. In other directions LU.b
 |---|---|
 | xschem/ | leaf cells (vdta, gmdac, strongarm, rstring, vcmgen, tgate), netlisted by the build |
 | spice/ | the levels above: filter, replica, core, the ramp sense, poltune_ana and the top poltune |
-| layout/ | core.tcl, the Magic script that draws the core from the kit's generators, and add_extblock.py, which adds the rppd marker that Magic leaves out of the GDS |
+| layout/ | core.tcl and ramp_sense.tcl, the Magic scripts that draw the core and the ramp sense from the kit's generators with the procedures of devices.tcl, and add_extblock.py, which adds the rppd marker that Magic leaves out of the core's GDS |
 | rtl/ | poltune_cal, the calibration logic |
 | benches/ | ngspice benches; cal.tcl, idd.tcl and stab.tcl run the calibration, supply-current and loop-gain benches, with helpers in run.tcl |
 | meas/ | the f0, Q and gain measurement from AC data, with its tests |

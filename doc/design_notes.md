@@ -217,6 +217,18 @@ The core (filter and replica) is drawn by layout/core.tcl from the kit's own Mag
 | out | 44.0 fF | 20 fF |
 | n of the replica | 42.5 fF | 10 fF |
 
+The ramp sense is drawn as a cell of its own by layout/ramp_sense.tcl, with the core's generators, wiring and channel. Its sixteen MOS lie in one row under a single channel, and its four MIMs in one row above: Ct's twin, Cs, Cs's twin and Ct from left to right. The row is a mirror image about its centre. The two reset tgates pair device for device, and in the inn switch the pass devices take inn on the outer strip, as the inp switch puts inp there. inp joins the bottom plate of Cs to the top plate of Ct's twin beside it, and inn joins the bottom plate of Cs's twin to the top plate of Ct, so both inputs carry the same plates, the same landing and the same track length. For that, Cs's twin now has inn on its bottom plate and vss on its top plate (spice/ramp_sense.spice), and the schematic's estimated wire loads are gone. The cell measures 75.7 by 37.7 um, passes DRC and LVS (`signoff run signoff/core.toml`), and its largest distance from N+ to a tie is 0.73 um (`make rules`). Its Cs and Ct sizes are set at the top of the script.
+
+| Net | Extracted capacitance | Of which | Estimate on the schematic |
+|---|---|---|---|
+| inp | 14.54 fF | 10.41 fF to vss, 1.94 fF to z, 0.80 fF to rep_rst | 10 fF |
+| inn | 14.56 fF | 10.98 fF to vss, 1.04 fF to step, 0.80 fF to rep_rst | 10 fF |
+| step | 8.60 fF | | 5 fF |
+
+The difference between inp and inn is 0.03 fF (`signoff extract signoff/core.toml ramp_sense`). The couplings to z and to step are the fringe of each input's own MIM, so they add about 0.4% to Cs and 1.0% to Ct. Through the extracted ramp sense the comparator flips at a rise of z of 0.2078 vdd against 0.2069 vdd on the schematic, and the sense gain is 0.5055 against 0.5058 (strongarm bench, tt). The cal bench on both extracted cells lands tt on code 29 at 101.84 kHz, as before, and ff_hot on code 29 at 104.85 kHz against code 28 at 103.60 kHz (`signoff sim -j 2 ... cal --corner tt,ff_hot --samples 0`), 0.15 kHz inside the 105 kHz limit. Ct has not been placed again on the drawn ramp sense, and the other three corners and the 12 samples have not been run on it.
+
+**The strongarm bench stopped on its cell list.** With the ramp sense extracted, tgate is no longer instantiated by any deck, and signoff refused the strongarm bench because its cell list named tgate. tgate is now only in the library, for the schematics of the core and the ramp sense.
+
 **The extracted core raised Q by about 7%.** On the first drawing (VDTA with two S outputs, 1u by 5u lead bars), the core's own bench (core_q, tails fed at 72 nA a unit) gave Q 5.21 to 5.78 over the five corners on the extracted netlist, and the bp bench gave 0.45 to 0.65 dB more gain than on the schematic, 1.91 dB at ff_cold against the 2 dB limit. Deleting groups of capacitors from the extracted netlist (bp, tt, code 32) traced the rise mostly to the S-stage mirror and cascode nodes of VDTA1 and VDTA2 (9 to 21 fF each, half of it to the substrate and the PMOS wells), then their F stages and out. The layout moves that helped were drains of the 30u cascodes on the middle strip of their two fingers, short Metal2 on the cascodes, and each VDTA's mirrors directly above its cascodes. The rest is taken back by the lead bars, whose length is now set on the extracted core. With the one-output VDTA, core_q gave Q 4.95 to 5.16 at tt for bars of 12u to 9u; the bars are 1u by 9u, which gives core_q 4.64 (ff_hot) to 5.35 (ff_cold), and the bp bench on the extracted core Q 4.36 to 5.20 and -0.32 to 1.14 dB at codes 11, 32 and 51 over the five corners.
 
 **A control line beside the hold node halved the replica's ramp.** After the VDTA lost its second S output, the core was drawn again with one mirror band, and the whole circuit on that extraction searched to code 63 with fail at every corner (cal bench, ramp sense in place). In the replica, n jumped by 7.3 mV when the auto-zero switch opened, so the pair saw 7 mV of the 15 mV step and the ramp at code 32 rose 138 mV against 275 mV on the schematic (a copy of the cal deck saving the replica's inner nets, tt). The new track order had put n beside rep_run, which rises from 0 to 1.2 V at release, with 7.8 fF between them against about 1 pF of hold capacitor; the first drawing had 2.3 fF there. The hold node is now wired on the lowest track of each channel with a vss track beside it, and its largest couplings to switching nets are 1.50 fF (rep_run) and 1.35 fF (the dummy switch's inverted gate, which moves the other way).
