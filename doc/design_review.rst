@@ -329,19 +329,23 @@ case says so.
        becomes 1.4 mV at z, 0.58 to 0.64% of f0 against 0.31% before. With
        the other groups of the split this gives about 1.5% sigma (hand).
      - margin of f0_calibrated_mismatch
-     - Open. Dropping the StrongARM's two 0.25 pF sampling capacitors, which
-       the floating inputs make redundant, would raise the gain to about
-       0.68; doubling Cs, Ct and their twins to about 0.63 (both hand).
-     - f0_calibrated_mismatch (12 samples)
+     - Fixed. The two sampling capacitors are gone from the StrongARM, and
+       the t_thr tap, which now only sets the sense's common mode, moved
+       from unit 443 to 340, just above t_step, because the comparator's
+       offset referred to z grew with its input level. The strongarm bench through the drawn ramp sense gives a
+       sense gain of 0.672 at tt and an offset of 0.019 mV referred to z.
+       The 12 samples spread by 1.33% sigma with Ct at 8.36u (cal, tt).
+     - f0_calibrated_mismatch (12 samples); strongarm bench
    * - E4
      - The search uses 80 of the 80 allowed cycles. On silicon a reset
        release inside the first flip-flop's recovery window (0.05 to 0.4 ns)
        misses an edge, and done comes at edge 81 (hand). No test can show
        it, because the SystemVerilog has no recovery timing.
      - margin of cal_cycles
-     - Open. A warm-up of four clocks let the first ramp at ss_hot run 11%
-       fast. Precharging z in the first warm clock did not help in an
-       earlier trial, which points at the start of the replica's tail.
+     - Fixed. The warm-up is eight clocks (START = 4), z is precharged in
+       the second half of the first of them, and the string's units are
+       twice as wide (473 Ohm), so its taps settle within the warm-up. The
+       search ends after 78 of the 80 cycles at the five corners (cal).
      - cal_cycles at five corners
    * - E5
      - The replica has no S stage, so it cannot see the S mirror's gain.

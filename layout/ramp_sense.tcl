@@ -2,7 +2,7 @@
 
 # set the capacitor sizes, as in spice/ramp_sense.spice
 set cs_size 18.2
-set ct_size 8.25
+set ct_size 8.29
 
 # start a clean cell library
 # Keep it apart from build/core, because core.tcl deletes every .mag there and both draw cells
@@ -122,7 +122,7 @@ for {set i 1} {$i < [llength $xs]} {incr i} {
 
 # plan the capacitor row, mirrored about the device row's centre
 # Ct's twin, Cs, Cs's twin, Ct from left to right. Each input joins the bottom plate of its
-# 18.2u MIM to the top plate of its 8.25u MIM beside it, so inp and inn carry the same plates
+# 18.2u MIM to the top plate of its Ct-sized MIM beside it, so inp and inn carry the same plates
 # and the same landing. The outer plates (vss, step) and inner top plates (z, vss) drop
 # at mirrored places too.
 set cap_gap 6.0

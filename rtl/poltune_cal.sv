@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module poltune_cal #(
-    parameter int START = 6,
+    parameter int START = 4,
     parameter int SETTLE = 3,
     parameter int RAMP = 8
 ) (
@@ -34,6 +34,7 @@ module poltune_cal #(
     logic [2:0] bit_index;
     logic [5:0] kept;
     logic       strobe;
+    logic       prime;
     logic       late_half;
 
     // synchronise reset release
@@ -45,9 +46,9 @@ module poltune_cal #(
 
     // power the replica and string from the first edge after release
     // rep_on does not wait for the synchroniser, and the first release comes
-    // ten clocks later. After eight, at ss_hot, the string's taps and the
-    // replica's auto-zero loop, which climbs from near vss, were still
-    // settling, and the first ramp ran 11% fast.
+    // eight clocks later. z is precharged in the third of them, because the
+    // auto-zero loop alone takes about eight clocks to lift z from near vss at
+    // ss_hot. The string's wide units settle its taps within the eight.
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) rep_on <= 1'b0;
         else        rep_on <= !done;
@@ -70,12 +71,14 @@ module poltune_cal #(
             code      <= RESET_CODE;
             rep_rst   <= 1'b1;
             strobe    <= 1'b0;
+            prime     <= 1'b0;
             done      <= 1'b0;
             fail      <= 1'b0;
         end else begin
             case (state)
                 WARM: begin
                     count <= count + 4'd1;
+                    prime <= (count == '0);
                     if (count == 4'(START - 1)) begin
                         state <= SEARCH;
                         count <= '0;
@@ -109,12 +112,13 @@ module poltune_cal #(
 
     // split the strobe clock in halves: strobe the comparator, then precharge z
     // The comparator must be released before the precharge ends, so cmp_clk
-    // falls at the middle of the clock and rep_pre fills the second half.
+    // falls at the middle of the clock and rep_pre fills the second half. The
+    // first warm clock precharges z in its second half too.
     always_ff @(negedge gclk or negedge run_n)
         if (!run_n) late_half <= 1'b0;
-        else        late_half <= strobe;
+        else        late_half <= strobe | prime;
 
     assign cmp_clk = strobe & !late_half;
-    assign rep_pre = strobe & late_half;
+    assign rep_pre = (strobe | prime) & late_half;
 
 endmodule

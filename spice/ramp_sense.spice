@@ -8,7 +8,7 @@
 * Cs, 0.5 pF: loads z during auto-zero about as much as the comparator's own input did
 xcs z inp cap_cmim w=18.2u l=18.2u m=1
 * twin of Ct, so that both inputs carry the same capacitance
-xct_ramp inp vss cap_cmim w=8.25u l=8.25u m=1
+xct_ramp inp vss cap_cmim w=8.29u l=8.29u m=1
 
 * step the threshold charge onto inn
 * step rises from vss to vdd just after release and puts Ct vdd on the floating inn, so the
@@ -18,9 +18,9 @@ xct_ramp inp vss cap_cmim w=8.25u l=8.25u m=1
 * inn is its bottom plate, as inp is Cs's, so both inputs carry the same Metal5 plate to the
 * substrate; the top plate is on vss.
 xcs_ref vss inn cap_cmim w=18.2u l=18.2u m=1
-* Ct, 103.4 fF: sets the threshold at 0.207 vdd, placed by the cal bench on the extracted core; 0.12% mismatch sigma
-* against Cs's 0.055%
-xct inn step cap_cmim w=8.25u l=8.25u m=1
+* Ct, 104.4 fF: sets the threshold at 0.209 vdd, centred by the cal bench on the 12 mismatch
+* samples at tt with the core and this cell drawn; 0.12% mismatch sigma against Cs's 0.055%
+xct inn step cap_cmim w=8.29u l=8.29u m=1
 
 * hold both inputs at ref during auto-zero
 * the replica's own tgate: both sit at ref on equal capacitance and open on one edge, so their

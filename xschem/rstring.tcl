@@ -7,8 +7,10 @@
 set units 640
 set cm_unit 320
 set step_unit 328
-set thr_unit [expr {$argc > 0 ? [lindex $argv 0] : 443}]
-set width 1.5u
+# t_thr only sets the ramp sense's common mode. It sits just above t_step, because the
+# StrongARM's offset as seen from z grows with its input level.
+set thr_unit [expr {$argc > 0 ? [lindex $argv 0] : 340}]
+set width 3u
 set length 5.2u
 set coarse_length 87.25u
 set coarse_units 16
@@ -55,12 +57,12 @@ foreach {type net} {iopin vdd iopin vss ipin en opin t_cm opin t_step opin t_thr
 }
 
 # place the enable switch and its inverter
-puts $out "C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPE l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}"
+puts $out "C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPE l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}"
 pin_label 20 -30 vdd
 pin_label -20 0 enb
 pin_label 20 30 top
 pin_label 20 0 vdd
-note 60 40 "top switch: about 600 ohm on, under a unit; string floats to vss when off"
+note 60 40 "top switch: about 300 ohm on, under a unit; string floats to vss when off"
 puts $out "C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MPI l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}"
 pin_label 320 -30 vdd
 pin_label 280 0 en
@@ -109,7 +111,8 @@ if {$k != $units || $cm_unit % $coarse_units != 0} {
 }
 
 # place the resistors
-note 0 400 "units 1.5 x 5.2 um, 944 ohm: 2 uA at 1.2 V, 1.9 mV a unit, sigma 0.55% a unit"
+note 0 400 "units 3 x 5.2 um, 473 ohm: 4 uA at 1.2 V while enabled, 1.9 mV a unit, sigma 0.39% a unit"
+note 0 370 "wide units, so the taps settle within the four-clock warm-up"
 note 0 430 "outside t_cm..t_thr, one 87.25 um bar stands for 16 units (contacts counted)"
 set index 0
 foreach resistor $resistors {

@@ -78,7 +78,7 @@ C {lab_pin.sym} -680 -170 0 0 {name=l45 lab=gp}
 C {lab_pin.sym} -720 -200 0 0 {name=l46 lab=clk}
 C {lab_pin.sym} -680 -230 0 0 {name=l47 lab=inp}
 C {lab_pin.sym} -680 -200 0 0 {name=l48 lab=vdd}
-T {input switches open as clk rises: the kick stays on the local caps and is taken back at reset} -660 -160 0 0 0.2 0.2 {}
+T {input switches open as clk rises: the kick stays on the gates, and the ramp sense's floating inputs hold the sample} -660 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -700 0 0 0 {name=MSN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -680 -30 0 0 {name=l49 lab=gp}
 C {lab_pin.sym} -720 0 0 0 {name=l50 lab=clkb}
@@ -105,13 +105,6 @@ C {lab_pin.sym} -680 570 0 0 {name=l65 lab=clkb}
 C {lab_pin.sym} -720 600 0 0 {name=l66 lab=clk}
 C {lab_pin.sym} -680 630 0 0 {name=l67 lab=vss}
 C {lab_pin.sym} -680 600 0 0 {name=l68 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} -400 400 0 0 {name=CP model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} -400 370 0 0 {name=l69 lab=gp}
-C {lab_pin.sym} -400 430 0 0 {name=l70 lab=vss}
-T {0.25 pF local hold, matched to 0.08%; small, since it loads the ramp} -360 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -400 700 0 0 {name=CN model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} -400 670 0 0 {name=l71 lab=gn}
-C {lab_pin.sym} -400 730 0 0 {name=l72 lab=vss}
 T {SR latch, q high after inp > inn} 1000 -440 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=MPSA l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 30 0 0 {name=l73 lab=sa}

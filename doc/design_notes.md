@@ -158,6 +158,22 @@ Q now spreads by 0.12 sigma at the landed codes (0.43 before), and the largest g
 
 **With ibias off, the search ends at code 63 with fail.** A copy of the cal transient deck with the ibias source set to 0 (tt, schematic) ran from release to done: cmp_q never rose, so the search kept every bit, landed on code 63, and raised done and fail after 78 cycles. The AC step after it has no bias to measure, as expected. This is the run that covers review finding R8.
 
+**The comparator's sampling capacitors halved the sense gain; they are gone.** The StrongARM kept two 0.25 pF MIMs on its inputs from the time when it sampled z directly. Behind the ramp sense its inputs float on Cs and Ct, which hold the sample, so the MIMs only divided the rise of z: the strongarm bench through the ramp sense gave a sense gain of 0.498 to 0.511 (tt, ss_cold, ff_hot), and the comparator's 0.71 mV offset sigma became about 1.4 mV at z. Without them the bench gives 0.672 at tt, with an offset of 0.019 mV referred to z, on the drawn ramp sense. The t_thr tap now only sets the sense's common mode, and it moved from unit 443 to 340, just above t_step, because the comparator's offset referred to z grew with its input level. Ct was first scaled up by 3.4% for the load that z lost.
+
+**The warm-up is eight clocks, with z precharged.** A warm-up of four clocks had let the first ramp at ss_hot run 11% fast, because the auto-zero loop alone takes about eight clocks to lift z from near vss there, and the string's taps were still settling. The first warm clock now precharges z in its second half, as the strobe clock does, and the string's units are 3u wide (473 Ohm, 4 uA while enabled, sigma 0.39% a unit) with a 300 Ohm top switch, so its taps settle within the warm-up. With START = 4 the search ends after 78 of the 80 cycles at all five corners (cal bench).
+
+**f0 attempt 5: Ct centred again with the core and the ramp sense drawn.** The dummy ring added 2.9 fF to z, and the drawn ramp sense adds about 0.6% to Ct/Cs through its plates' coupling (inp to z 1.94 fF, inn to step 1.04 fF), so the calibrated f0 rose. With Ct at 8.36u the cal bench gave 100.44 (ss_cold, code 34) to 103.60 kHz (ff_hot, code 28), and the 12 samples at tt 98.32 to 103.49 kHz, mean 101.77 kHz, sigma 1.36 kHz (1.33%). Ct is now 8.29u, 1.7% less, which gives the figures below (`signoff sim` of cal at the five corners and with the 12 samples at tt, core and ramp sense extracted).
+
+| Corner | Code | f0 (kHz) | Q | Gain (dB) | Cycles |
+|---|---|---|---|---|---|
+| tt | 27 | 99.42 | 4.88 | 0.71 | 78 |
+| ss_cold | 33 | 99.32 | 4.71 | 0.45 | 78 |
+| ff_hot | 27 | 102.36 | 4.40 | -0.09 | 78 |
+| ss_hot | 53 | 99.78 | 4.53 | 0.25 | 78 |
+| ff_cold | 11 | 100.65 | 5.19 | 1.14 | 78 |
+
+The 12 samples at tt land on codes 22 to 31 and give 95.84 to 101.56 kHz, mean 99.85 kHz, sigma 1.52 kHz (1.52%), 12 of 12 inside; Q 4.76 to 5.05 and 0.40 to 1.07 dB at the landed codes. The sigma is 1.33% with 8.36u and 1.52% with 8.29u for the same samples, because a sample's landing moves by whole codes of 1.3 to 1.7% each, so the SAR step alone moves a 12-sample sigma by about 0.2%. The stretch row is met at four corners and missed at ff_hot by 0.36 kHz.
+
 ## Corner error of the calibrated f0, split
 
 The first cut's calibrated f0 follows the corner (97.17 kHz at ss_cold, 98.43 kHz at ss_hot, 107.45 kHz at ff_hot, 105.95 kHz at ff_cold). Diagnostic decks outside CI split that error into its causes at the five corners (`signoff sim` of scratch benches, schematic, one run per corner, no mismatch): the node admittance of the replica's z and of v1 and v2 at 100 kHz, the in-circuit gm of each stage at code 24, and the replica ramp at code 24 with the real hold capacitor and with an ideal 1 nF one. These decks use ideal AC shorts and an ideal hold, and they are not part of the product.
