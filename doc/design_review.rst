@@ -329,12 +329,14 @@ case says so.
        becomes 1.4 mV at z, 0.58 to 0.64% of f0 against 0.31% before. With
        the other groups of the split this gives about 1.5% sigma (hand).
      - margin of f0_calibrated_mismatch
-     - Fixed. The two sampling capacitors are gone from the StrongARM, and
-       the t_thr tap, which now only sets the sense's common mode, moved
-       from unit 443 to 340, just above t_step, because the comparator's
-       offset referred to z grew with its input level. The strongarm bench through the drawn ramp sense gives a
-       sense gain of 0.672 at tt and an offset of 0.019 mV referred to z.
-       The 12 samples spread by 1.33% sigma with Ct at 8.36u (cal, tt).
+     - Fixed in part. The sampling capacitors are gone, and the gain is
+       0.655 to 0.678, but the comparator's offset at z stayed at 2.3 mV
+       sigma, because most of it comes from the latch devices, whose offset
+       grows with the inputs' level. t_thr now sets only that level and
+       moved from unit 443 to 340, which takes the offset at z to 1.5 mV
+       (scratch deck, 12 samples, design notes). A larger latch is the next
+       lever. With Ct centred again on the drawn core and ramp sense
+       (8.29u), twelve samples give 95.84 to 101.56 kHz, sigma 1.52 kHz.
      - f0_calibrated_mismatch (12 samples); strongarm bench
    * - E4
      - The search uses 80 of the 80 allowed cycles. On silicon a reset
@@ -342,11 +344,13 @@ case says so.
        misses an edge, and done comes at edge 81 (hand). No test can show
        it, because the SystemVerilog has no recovery timing.
      - margin of cal_cycles
-     - Fixed. The warm-up is eight clocks (START = 4), z is precharged in
-       the second half of the first of them, and the string's units are
-       twice as wide (473 Ohm), so its taps settle within the warm-up. The
-       search ends after 78 of the 80 cycles at the five corners (cal).
-     - cal_cycles at five corners
+     - Fixed. The string's taps and the climb of z from near vss, not the
+       replica's tail, were the slow parts (design notes). The string's
+       units are now 3u wide, and the logic precharges z in the third clock
+       after rep_on, so a warm-up of eight clocks (START = 4) leaves the
+       first ramp within 0.10% of a settled one at ss_hot and 0.07% at
+       ss_cold. Done comes 78 clocks after release.
+     - cal_cycles at five corners (78 cycles at each)
    * - E5
      - The replica has no S stage, so it cannot see the S mirror's gain.
        The diode MPS3 sits at Vsd = Vsg, 0.387 V at ff_hot against MPX at

@@ -31,22 +31,22 @@ The filter is the four-input, single-output voltage-mode biquad made of three vo
 
 ## Results
 
-The core (filter and replica) is drawn, and every bench that holds it runs its extracted netlist, capacitance only; the other blocks are schematics. Each figure comes from `signoff sim signoff/poltune.toml BENCH --corner CORNER` of the bench named, run on 25 December 2026 on the circuit of this commit, and supply_current from CI's `signoff run` of that commit, which repeats them all. Open rows are listed, with their reasons, in signoff/pending.
+The core (filter and replica) and the ramp sense are drawn, and every bench that holds them runs their extracted netlists, capacitance only; the other blocks are schematics. Each figure comes from `signoff sim signoff/poltune.toml BENCH --corner CORNER` of the bench named, run on 25 December 2026 on the circuit of this commit, and supply_current from CI's `signoff run` of that commit, which repeats them all. Open rows are listed, with their reasons, in signoff/pending.
 
 | Row | Limit | Value | Where | Corners | Bench |
 |---|---|---|---|---|---|
 | f0_calibrated | 95 to 105 kHz | 99.32 (ss_cold, code 33), 99.78 (ss_hot, 53), 99.42 (tt, 27), 100.65 (ff_cold, 11), 102.36 kHz (ff_hot, 27) | extracted core and ramp sense | all five | cal |
 | f0_calibrated_mismatch | 95 to 105 kHz, 12 samples | 95.84 to 101.56 kHz, sigma 1.52 kHz, 12 of 12 inside; Q 4.76 to 5.05 and 0.40 to 1.07 dB at the landed codes | extracted core and ramp sense | tt | cal, 12 samples |
-| q_untrimmed | 4 to 6 | 4.35 to 5.19 at codes 11, 32 and 55 | extracted core | all five | bp |
-| bp_gain | -2 to 2 dB | -0.26 to 1.14 dB at codes 11, 32 and 55 | extracted core | all five | bp |
+| q_untrimmed | 4 to 6 | 4.35 to 5.19 at codes 11, 32 and 55 | extracted core and ramp sense | all five | bp |
+| bp_gain | -2 to 2 dB | -0.26 to 1.14 dB at codes 11, 32 and 55 | extracted core and ramp sense | all five | bp |
 | cal_cycles | at most 80 | 78 | extracted core and ramp sense, logic co-simulated | all five | cal |
-| supply_current | at most 8 uA | 3.902 uA: analog 3.788 uA from 66 us after done at code 28, logic 0.113 uA from 5 us after done | extracted core, logic as kit cells on transistors in a run of its own | tt | idd |
-| output_noise | at most 300 uV | 193.9 (ss_cold) to 226.9 uV (ff_hot) | extracted core | all five | noise |
+| supply_current | at most 8 uA | 3.870 uA: analog 3.756 uA from 66 us after done at code 27, logic 0.114 uA from 3 us after done | extracted core and ramp sense, logic as kit cells on transistors in a run of its own | tt | idd |
+| output_noise | at most 300 uV | 193.9 (ss_cold) to 226.9 uV (ff_hot) | extracted core and ramp sense | all five | noise |
 | function_typical | 95 to 105 kHz | 99.42 kHz, code 27 | extracted core and ramp sense | tt | cal |
 | function_corners | at least 4 codes inside the range | 10 (ss_hot, code 53) to 30 (ss_cold) | extracted core and ramp sense | all five | cal |
-| stability | at least 60 degrees | out loop 68.4 (ff_cold) to 71.9; replica auto-zero loop 84.3 to 86.7, read at the hold node | extracted core, with both loops opened in a copy of its netlist | all five | stab |
+| stability | at least 60 degrees | out loop 68.9 (ff_cold) to 72.3; replica auto-zero loop 84.6 to 87.2, read at the hold node | extracted core and ramp sense, with both loops opened in a copy of the core's netlist | all five | stab |
 | model_agreement, logic_bench, logic_reset, flow_violations, flow_setup_slack, flow_hold_slack | see the specification | not built yet: **open** | | | |
-| thd_stretch (stretch) | at most 1% | 0.04% | extracted core | tt | thd |
+| thd_stretch (stretch) | at most 1% | 0.04% | extracted core and ramp sense | tt | thd |
 | f0_calibrated_2pct_stretch (stretch) | 98 to 102 kHz | met at tt, ss_cold, ss_hot and ff_cold, missed at ff_hot (102.36 kHz) | extracted core and ramp sense | all five | cal |
 | filter_after_done (the project's own) | tone within 5% of its AC amplitude after done | 0.26 (ss_hot) to 1.15% (ff_hot) | extracted core and ramp sense | all five | cal |
 | core_q (signoff/core.toml) | 4 to 6 | 4.65 (ff_hot) to 5.36 (ff_cold), tails fed at 72 nA a unit | extracted core | all five | core_q |

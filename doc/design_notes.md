@@ -16,7 +16,7 @@ Each entry is a failure met while designing poltune: what failed, its cause and 
 
 **The idd run took an hour, and its stops come from the kit's MOS model.** With the whole circuit and the logic on transistors at reltol 1e-5, idd took 51 to 60 minutes of CI's 67 to 79. Small decks of kit cells at tt (the sign-off's options, 1 MHz clock through 1 kOhm) narrowed the stops down. Four sg13g2_dfrbpq_1 flip-flops that toggle, with their inverters, stopped at 12.0 us on a clock edge. Four flip-flops clocked with fixed data, four latches or four inverters ran through 200 us. So a flip-flop that takes new data is enough, and neither the analog circuit nor the clock buffer is needed. In a copy of the kit's model cards with the PSP gate-current switch off (swigate 0), that deck and three others that had stopped ran through 200 us, while copies with GIDL, impact ionisation or the junction model off stopped as before. The stops therefore follow the PSP gate-tunnelling current of a switching flip-flop. The model source (PSP 103.6) computes the gate-channel current's source-drain partition and its effective drain voltage in separate branches for xg <= 0 and xg > 0, and a step there at a high-impedance node would explain why Newton fails at every step size. That reading was not confirmed by a run. Tolerances, gmin, cshunt, the integration order and the step limit only moved the stop. The logic's gate leakage is about 8.7 nA of its 18 nA at reset (operating points with and without it), so the model cannot be run without it for the supply current. The copy with swigate 0 also landed the logic alone on code 8 with done at 107.5 us, against code 20 at 82.5 us with the kit's model, for the same comparator decisions. That difference was not traced; it is one more reason why no figure uses that copy.
 
-**idd is now two runs.** The analog circuit runs with the logic co-simulated, as in cal (the kit buffers on its own supply, no tone), to 170 us, and records the comparator's decisions. The logic alone then runs as 118 kit cells on transistors, driven by the same clock and reset through 1 kOhm and by those decisions, to 45 us after done, at reltol 1e-5 and a 5 ns step (the setting that ran through). Only gate inputs join the two circuits, so their supply currents add after done. The bench checks that the logic alone lands on the analog run's code with done within 0.1 us of it. In a trial of the logic alone to 170 us (reltol 1e-5, 5 ns step, 39 minutes on one thread) its current over 130 to 150 us and over 150 to 170 us agreed within 0.02%, so a run that stops 45 us after done averages whole clock periods of the same state. At tt the analog run gave 5.8222 uA and that trial 0.11285 uA, 5.935 uA in all against 5.943 uA from the single run on transistors (CI, c5f0984), 0.13% apart. The single run also counted the bench's clock and reset buffers. The synchroniser and rep_on flip-flops, which stay clocked after done, are counted in the logic's current. On the circuit of this commit (cascoded pairs, code 27 at tt) the bench's analog run gave 5.9439 uA and its logic run 0.1131 uA over the first window and 0.1132 uA over the second, 6.057 uA in all, with done at 82.50 us in both runs. That bench run ended on a missing saved vector (fail) after both simulations had finished, so the sum was taken by the bench's script replayed on the two logs; fail is now saved. Its logic run took about 40 minutes on one thread with seven other runs on the machine. The logic run then took 27.5 of CI's 43 minutes (039b5f0), and about 5 s of it went into each clock edge, against 13 ms for a plain 5 ns step: with 260 edges over 130 us the edges, not the length, set its time. It now runs the search at five times the clock rate and the product's 1 MHz from a falling edge two periods after done, to 13 us after done, and averages two 5 us windows from 3 us after done. The runner writes the clock, reset and decisions as PWL sources on that time base, keeping the first 40 ns after each clock edge at full length, so a decision (about 19 ns after a rising edge at tt) keeps its place before the sampling edge. The bench checks that done rises within 20 ns of the analog run's done on the new time base. At tt the logic drew 0.1133 uA over both windows against 0.1131 uA the old way, and the whole bench gave 3.9017 uA (`signoff sim` of idd at tt, 22 minutes, 18 of them the logic run with two other runs on the machine). In 6 us copies of the logic run, a 10 ns clock edge stopped at 3.1 us and chgtol 1e-13 at 4.8 us, while chgtol 1e-13 with trtol 14 halved the time; no option that loosens the step is used, because the stops come at other times for other decisions.
+**idd is now two runs.** The analog circuit runs with the logic co-simulated, as in cal (the kit buffers on its own supply, no tone), to 170 us, and records the comparator's decisions. The logic alone then runs as 118 kit cells on transistors, driven by the same clock and reset through 1 kOhm and by those decisions, to 45 us after done, at reltol 1e-5 and a 5 ns step (the setting that ran through). Only gate inputs join the two circuits, so their supply currents add after done. The bench checks that the logic alone lands on the analog run's code with done within 0.1 us of it. In a trial of the logic alone to 170 us (reltol 1e-5, 5 ns step, 39 minutes on one thread) its current over 130 to 150 us and over 150 to 170 us agreed within 0.02%, so a run that stops 45 us after done averages whole clock periods of the same state. At tt the analog run gave 5.8222 uA and that trial 0.11285 uA, 5.935 uA in all against 5.943 uA from the single run on transistors (CI, c5f0984), 0.13% apart. The single run also counted the bench's clock and reset buffers. The synchroniser and rep_on flip-flops, which stay clocked after done, are counted in the logic's current. On the circuit of this commit (cascoded pairs, code 27 at tt) the bench's analog run gave 5.9439 uA and its logic run 0.1131 uA over the first window and 0.1132 uA over the second, 6.057 uA in all, with done at 82.50 us in both runs. That bench run ended on a missing saved vector (fail) after both simulations had finished, so the sum was taken by the bench's script replayed on the two logs; fail is now saved. Its logic run took about 40 minutes on one thread with seven other runs on the machine. The logic run then took 27.5 of CI's 43 minutes (039b5f0), and about 5 s of it went into each clock edge, against 13 ms for a plain 5 ns step: with 260 edges over 130 us the edges, not the length, set its time. It now runs the search at five times the clock rate and the product's 1 MHz from a falling edge two periods after done, to 13 us after done, and averages two 5 us windows from 3 us after done. The runner writes the clock, reset and decisions as PWL sources on that time base, keeping the first 40 ns after each clock edge at full length, so a decision (about 19 ns after a rising edge at tt) keeps its place before the sampling edge. The bench checks that done rises within 20 ns of the analog run's done on the new time base. At tt the logic drew 0.1133 uA over both windows against 0.1131 uA the old way, and the whole bench gave 3.9017 uA (`signoff sim` of idd at tt on the circuit of df1545c, 22 minutes, 18 of them the logic run with two other runs on the machine). In 6 us copies of the logic run, a 10 ns clock edge stopped at 3.1 us and chgtol 1e-13 at 4.8 us, while chgtol 1e-13 with trtol 14 halved the time; no option that loosens the step is used, because the stops come at other times for other decisions. In CI's clean-clone run of dbafe40 the idd bench took 23 minutes and CI 33 minutes, against 31.5 and 43 before. The first clean-clone run after the eight-clock warm-up stopped in idd before any simulation: the resynthesised logic used sg13g2_xor2_1 and sg13g2_or3_1, which the bench's cell list lacked, and the bench's own check named them. The list now holds exactly the cells of the synthesised logic.
 
 **The cal transient stepped at the print step.** ngspice's largest internal step defaults to the print step, so every 170 us cal run took at least 34,000 steps. The cal transient now has a 100 ns step limit. At each corner the landed code, the clock cycles and f0 are those of the 5 ns runs (tt 101.33 kHz at code 20, ss_cold 97.17 kHz at code 25, ff_hot 107.45 kHz at code 20, ss_hot 98.43 kHz at code 45, ff_cold 105.95 kHz at code 4, 78 cycles each), and the tone error after done is 0.38%, 0.33%, 0.90%, 0.31% and 1.36%, against 0.11 to 1.02% before. A cal run takes 3.6 to 4.0 minutes on one thread instead of 7 to 8.5 (`signoff sim`, one run per corner).
 
@@ -158,11 +158,13 @@ Q now spreads by 0.12 sigma at the landed codes (0.43 before), and the largest g
 
 **With ibias off, the search ends at code 63 with fail.** A copy of the cal transient deck with the ibias source set to 0 (tt, schematic) ran from release to done: cmp_q never rose, so the search kept every bit, landed on code 63, and raised done and fail after 78 cycles. The AC step after it has no bias to measure, as expected. This is the run that covers review finding R8.
 
-**The comparator's sampling capacitors halved the sense gain; they are gone.** The StrongARM kept two 0.25 pF MIMs on its inputs from the time when it sampled z directly. Behind the ramp sense its inputs float on Cs and Ct, which hold the sample, so the MIMs only divided the rise of z: the strongarm bench through the ramp sense gave a sense gain of 0.498 to 0.511 (tt, ss_cold, ff_hot), and the comparator's 0.71 mV offset sigma became about 1.4 mV at z. Without them the bench gives 0.672 at tt, with an offset of 0.019 mV referred to z, on the drawn ramp sense. The t_thr tap now only sets the sense's common mode, and it moved from unit 443 to 340, just above t_step, because the comparator's offset referred to z grew with its input level. Ct was first scaled up by 3.4% for the load that z lost.
+**Raising the ramp sense's gain did not lower the comparator's offset at z.** Removing the StrongARM's 0.25 pF sampling capacitors (CP, CN) raised the gain from z to inp - inn from 0.497 to 0.509 over the five corners to 0.655 to 0.678 (cal bench), and the trip stayed at vdd Ct/Cs within 0.03% (scratch deck of the ramp sense and comparator alone, z on 2.3 pF charged by a current source, trip found by bisection of the ramp at each corner). The comparator's offset referred to z did not follow. With only the comparator's devices carrying mismatch, 12 samples at tt gave 2.26 mV sigma before and 2.30 mV after (scratch deck, same seeds). Doubling Cs, Ct and their twins instead (gain 0.63) gave 1.96 mV, and both changes together (gain 0.74) gave 2.17 mV. Split by group, the latch devices M3 to M6 carried 2.14 mV, the input pair 0.67 mV and the sampling switches 0.07 mV. The latch's offset referred to the input grows with the input level (one sample with driven inputs at tt: 0.23 mV at 0.75 V, 0.78 mV at 0.96 V, 1.17 mV at 1.05 V), and the larger threshold swing that comes with a larger gain lifts that level, so the gain bought nothing. t_thr now sets only that level, so it moved from string unit 443 to 340, and the inputs sit at 0.81 V at the decision instead of 1.01 V (tt). The comparator's offset at z is then 1.50 mV sigma without the capacitors and 1.59 mV with them (same deck and seeds), and the decision takes 14 to 22 ns over the corners. Tying the gates to inp and inn and dropping the input switches as well kicked inp by 0.47 V and z by 84 mV during the decision, so the switches stay.
 
-**The warm-up is eight clocks, with z precharged.** A warm-up of four clocks had let the first ramp at ss_hot run 11% fast, because the auto-zero loop alone takes about eight clocks to lift z from near vss there, and the string's taps were still settling. The first warm clock now precharges z in its second half, as the strobe clock does, and the string's units are 3u wide (473 Ohm, 4 uA while enabled, sigma 0.39% a unit) with a 300 Ohm top switch, so its taps settle within the warm-up. With START = 4 the search ends after 78 of the 80 cycles at all five corners (cal bench).
+**z lost 3.7% of its capacitance with the sampling capacitors, so Ct grew.** Cs loads z in series with the comparator's input, and an AC run of the release state on the extracted core gave 2.376 pF on z before and 2.293 pF after at tt (3.4 to 3.9% over the corners). The replica then ramps faster and the search lands lower, so Ct and its twin went from 8.25u to 8.40u. With 8.40u the cal bench (cal5_e3) landed 0.19 to 0.47% higher than before at the five corners, read from where the last three decisions cross the threshold, and Ct was trimmed to 8.385u. With that size and the wide string below, every corner lands on the code of f0 attempt 4 (cal5_e4), and where the decisions cross the threshold lies within -0.27 to +0.03% of it. On the core before its dummy ring and with the ramp sense undrawn, twelve samples at tt (cal12) gave 98.63 to 103.49 kHz, mean 100.68 kHz and sigma 1.40 kHz, against 97.73 to 102.47 kHz, mean 100.07 kHz and sigma 1.51 kHz before. Five samples land on the codes that they had, since the core and the DAC draw the same values, and the others moved because the comparator and the string now draw new ones. The mean's rise comes from those draws and not from the threshold, so Ct was not trimmed on it.
 
-**f0 attempt 5: Ct centred again with the core and the ramp sense drawn.** The dummy ring added 2.9 fF to z, and the drawn ramp sense adds about 0.6% to Ct/Cs through its plates' coupling (inp to z 1.94 fF, inn to step 1.04 fF), so the calibrated f0 rose. With Ct at 8.36u the cal bench gave 100.44 (ss_cold, code 34) to 103.60 kHz (ff_hot, code 28), and the 12 samples at tt 98.32 to 103.49 kHz, mean 101.77 kHz, sigma 1.36 kHz (1.33%). Ct is now 8.29u, 1.7% less, which gives the figures below (`signoff sim` of cal at the five corners and with the 12 samples at tt, core and ramp sense extracted).
+**A shorter warm-up left the first ramp fast, because the string settles slowly.** Copies of the cal transient that stop at the first strobe (extracted core, logic co-simulated with START changed) compared the first ramp at code 32 with the same ramp after a warm-up of nineteen clocks. At ss_hot the ten-clock warm-up (START = 6) left it 3.3% fast and eight clocks (START = 4) 20% fast, and at ss_cold ten clocks left it 2.5% fast. Precharging z once in the warm-up helped little (15% fast at ss_hot with eight clocks), because t_cm was still 1.2 mV short at release and rose another 1.3 mV during the ramp, and the replica integrates t_step against the level that it stored. The string (about 600 kOhm, a 2 pF tap capacitor at each of three taps near its middle) settles with about 1.1 us at ss_hot. Its units are now 3u wide, which halves that time and draws 4 uA while rep_on is high, and the logic precharges z in the third clock after rep_on, so the auto-zero loop no longer lifts z from near vss. With START = 4 the first ramp is then within 0.10% of the settled one at ss_hot and 0.07% at ss_cold (0.37% and 0.28% with START = 3), and done comes 78 clocks after release. The wide string without the precharge left 0.92% at ss_hot.
+
+**f0 attempt 5: Ct centred again with the core and the ramp sense drawn.** The dummy ring added 2.9 fF to z, and the drawn ramp sense adds about 0.6% to Ct/Cs through its plates' coupling (inp to z 1.94 fF, inn to step 1.04 fF), so the calibrated f0 rose. With Ct at 8.36u (the 8.385u above less 0.3%) the cal bench gave 100.44 (ss_cold, code 34) to 103.60 kHz (ff_hot, code 28), and the 12 samples at tt 98.32 to 103.49 kHz, mean 101.77 kHz, sigma 1.36 kHz (1.33%). Ct is now 8.29u, 1.7% less, which gives the figures below (`signoff sim` of cal at the five corners and with the 12 samples at tt, core and ramp sense extracted).
 
 | Corner | Code | f0 (kHz) | Q | Gain (dB) | Cycles |
 |---|---|---|---|---|---|
