@@ -159,60 +159,6 @@ set bars {
 set bands [list $band_a $band_b $band_d]
 set ports {vdd vss in1 in2 in3 in4 out vcm tf1 ts1 tf2 ts2 tf3 ts3 t_cm t_step rep_rst rep_pre z tfr}
 
-# list the pins of one device whose bounding box starts at x y
-# A pin is: net x y kind rise, where kind says how its stub starts and rise is the x it rises at.
-proc device_pins {entry x y} {
-    global cell_info
-    lassign $entry inst cell
-    if {$cell eq "gap"} {return {}}
-    set nets [lrange $entry 2 end]
-    set info $cell_info($cell)
-    lassign [dict get $info bbox] bx1 by1 bx2 by2
-    set ox [expr {$x - $bx1}]
-    set oy [expr {$y - $by1}]
-    lassign [dict get $info ring] rx1 ry1 rx2 ry2
-    set pins {}
-    switch [dict get $info type] {
-        mos {
-            lassign $nets d g s b
-            set k 0
-            foreach xs [dict get $info strips] {
-                set sx [expr {$ox + $xs}]
-                lappend pins [list [expr {$k % 2 ? $s : $d}] $sx [expr {$oy + [dict get $info ysd]}] strip $sx]
-                incr k
-            }
-            # Jog the gates of short devices past the source (see the stubs below).
-            set short [expr {[dict get $info l] < 0.44}]
-            set jog [expr {$ox + [lindex [dict get $info strips] end] + 0.6}]
-            foreach xg [dict get $info gates] {
-                set gx [expr {$ox + $xg}]
-                set gy [expr {$oy + [dict get $info yg]}]
-                if {$short} {
-                    lappend pins [list $g $gx $gy jog $jog]
-                } else {
-                    lappend pins [list $g $gx $gy gate $gx]
-                }
-            }
-            lappend pins [list $b [expr {$ox + $rx1}] [expr {$oy + $ry2}] ring [expr {$ox + $rx1}]]
-        }
-        res {
-            lassign $nets r1 r2 b
-            set y1 [dict get $info y1]
-            set y2 [dict get $info y2]
-            set jog [expr {$ox + [dict get $info w] / 2.0 + 0.6}]
-            foreach net [list $r1 $r2] ry [list $y1 $y2] other [list $y2 $y1] {
-                if {$ry > $other} {
-                    lappend pins [list $net $ox [expr {$oy + $ry}] rtop $ox]
-                } else {
-                    lappend pins [list $net $ox [expr {$oy + $ry}] rbottom $jog]
-                }
-            }
-            lappend pins [list $b [expr {$ox + $rx1}] [expr {$oy + $ry2}] ring [expr {$ox + $rx1}]]
-        }
-    }
-    return $pins
-}
-
 load core
 
 # lay out each band's row from x = 0, as yet at y = 0

@@ -29,46 +29,6 @@ mos_cell p_slow sg13_lv_pmos 0.3 2    1
 cap_cell c_s $cs_size
 cap_cell c_t $ct_size
 
-# list the pins of one device whose bounding box starts at x y
-# A pin is: net x y kind rise, where kind says how its stub starts and rise is the x it rises at.
-proc device_pins {entry x y} {
-    global cell_info
-    lassign $entry inst cell
-    if {$cell eq "gap"} {return {}}
-    set nets [lrange $entry 2 end]
-    set info $cell_info($cell)
-    lassign [dict get $info bbox] bx1 by1 bx2 by2
-    set ox [expr {$x - $bx1}]
-    set oy [expr {$y - $by1}]
-    lassign [dict get $info ring] rx1 ry1 rx2 ry2
-    set pins {}
-    switch [dict get $info type] {
-        mos {
-            lassign $nets d g s b
-            set k 0
-            foreach xs [dict get $info strips] {
-                set sx [expr {$ox + $xs}]
-                lappend pins [list [expr {$k % 2 ? $s : $d}] $sx [expr {$oy + [dict get $info ysd]}] strip $sx]
-                incr k
-            }
-            # Jog the gates of short devices past the source (see the stubs below).
-            set short [expr {[dict get $info l] < 0.44}]
-            set jog [expr {$ox + [lindex [dict get $info strips] end] + 0.6}]
-            foreach xg [dict get $info gates] {
-                set gx [expr {$ox + $xg}]
-                set gy [expr {$oy + [dict get $info yg]}]
-                if {$short} {
-                    lappend pins [list $g $gx $gy jog $jog]
-                } else {
-                    lappend pins [list $g $gx $gy gate $gx]
-                }
-            }
-            lappend pins [list $b [expr {$ox + $rx1}] [expr {$oy + $ry2}] ring [expr {$ox + $rx1}]]
-        }
-    }
-    return $pins
-}
-
 # list the devices
 # The row is a mirror image about its centre, so that inp and inn see the same wiring:
 # reset_p pairs with reset_n, device for device and in reverse order, and in reset_n the pass
