@@ -36,11 +36,11 @@ build/logic/poltune_cal.spice: build/logic/poltune_cal_gates.v scripts/gates_to_
 
 # run one bench at one corner, optionally at another supply or temperature;
 # SAMPLES=12 adds the mismatch samples of the rows that have them
-sim: all
+sim: all layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples $(SAMPLES) $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 
 # calibrate the whole circuit and measure the landed response
-cal: all
+cal: all layout
 	signoff sim $(CONFIG) cal --corner $(CORNER) --samples 0
 
 # measurement tests, then every sign-off configuration, then the open items
