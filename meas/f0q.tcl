@@ -1,7 +1,7 @@
-# Bandpass f0, Q and gain from AC data
+# Bandpass and lowpass f0, Q and gain from AC data
 
 namespace eval f0q {
-    namespace export read_ac measure code_margin clock_cycles
+    namespace export read_ac measure measure_lowpass code_margin clock_cycles
 }
 
 # Read an ngspice wrdata file of one complex vector: frequency, real, imaginary
@@ -130,6 +130,129 @@ proc f0q::measure {points} {
     set root [expr {sqrt(1.0 + $half * $half)}]
     return [dict create f0_hz $f0 q $q gain_db [expr {-10.0 * log10($inverse_gain2)}] \
                 low_hz [expr {$f0 * ($root - $half)}] high_hz [expr {$f0 * ($root + $half)}]]
+}
+
+# Read the DC gain on the plateau, then fit a second-order lowpass to the points around its corner
+proc f0q::measure_lowpass {points} {
+    if {[llength $points] < 5} {
+        error "f0q: only [llength $points] points, too few for a lowpass"
+    }
+    set magnitudes {}
+    foreach point $points {
+        lassign $point frequency real imaginary
+        set magnitude [expr {hypot($real, $imaginary)}]
+        if {$magnitude <= 0} {
+            error "f0q: zero response at $frequency Hz"
+        }
+        lappend magnitudes $magnitude
+    }
+
+    # find where the phase has fallen by 90 degrees from its start
+    lassign [lrange [lindex $points 0] 1 2] start_real start_imaginary
+    set start_phase [expr {atan2($start_imaginary, $start_real)}]
+    set pi [expr {acos(-1)}]
+    set last [expr {[llength $points] - 1}]
+    set previous 0.0
+    set turns 0.0
+    set corner -1
+    for {set i 1} {$i <= $last} {incr i} {
+        lassign [lindex $points $i] frequency real imaginary
+        set phase [expr {atan2($imaginary, $real) - $start_phase + $turns}]
+        while {$phase - $previous > $pi} {
+            set phase [expr {$phase - 2.0 * $pi}]
+            set turns [expr {$turns - 2.0 * $pi}]
+        }
+        while {$phase - $previous < -$pi} {
+            set phase [expr {$phase + 2.0 * $pi}]
+            set turns [expr {$turns + 2.0 * $pi}]
+        }
+        if {$phase <= -0.5 * $pi} {
+            set corner $i
+            break
+        }
+        set previous $phase
+    }
+    if {$corner < 0 || $corner == $last} {
+        error "f0q: the phase does not fall by 90 degrees inside the sweep, so the corner lies outside it"
+    }
+
+    # take the points within an octave of the corner and above half its magnitude
+    set reference [lindex $points $corner 0]
+    set floor [expr {0.5 * [lindex $magnitudes $corner]}]
+    set first [expr {$corner - 1}]
+    while {$first > 0 && [lindex $points [expr {$first - 1}] 0] >= 0.5 * $reference
+           && [lindex $magnitudes [expr {$first - 1}]] >= $floor} {
+        incr first -1
+    }
+    set final [expr {$corner + 1}]
+    while {$final < $last && [lindex $points [expr {$final + 1}] 0] <= 2.0 * $reference
+           && [lindex $magnitudes [expr {$final + 1}]] >= $floor} {
+        incr final
+    }
+    if {$final - $first < 3} {
+        error "f0q: only [expr {$final - $first + 1}] points near the corner, too few for a lowpass fit"
+    }
+
+    # fit 1/|H|^2 = a x^2 + b x + c with x = (f/fcorner)^2, exact for a second-order lowpass
+    set sums [lrepeat 5 0.0]
+    set moments [lrepeat 3 0.0]
+    for {set i $first} {$i <= $final} {incr i} {
+        lassign [lindex $points $i] frequency
+        set x [expr {($frequency / $reference) ** 2}]
+        set y [expr {1.0 / [lindex $magnitudes $i] ** 2}]
+        for {set k 0} {$k < 5} {incr k} {
+            lset sums $k [expr {[lindex $sums $k] + $x ** $k}]
+        }
+        for {set k 0} {$k < 3} {incr k} {
+            lset moments $k [expr {[lindex $moments $k] + $y * $x ** $k}]
+        }
+    }
+    lassign $sums s0 s1 s2 s3 s4
+    lassign $moments m0 m1 m2
+    lassign [f0q::solve3 [list [list $s4 $s3 $s2] [list $s3 $s2 $s1] [list $s2 $s1 $s0]] [list $m2 $m1 $m0]] a b c
+    set p [expr {$a > 0 && $c > 0 ? sqrt($a * $c) : -1}]
+    if {$p <= 0 || $b + 2.0 * $p <= 0} {
+        error "f0q: the response near its corner is not a lowpass"
+    }
+
+    # check that the fit follows the points it was made from
+    # The extracted filter fits within 0.01%, so a point 2% off the fit means another shape.
+    for {set i $first} {$i <= $final} {incr i} {
+        set x [expr {([lindex $points $i 0] / $reference) ** 2}]
+        set deviation [expr {[lindex $magnitudes $i] ** 2 * ($a * $x * $x + $b * $x + $c) - 1.0}]
+        if {abs($deviation) > 0.02} {
+            error "f0q: the response near its corner is not a second-order lowpass ([format %.1f [expr {100.0 * $deviation}]]% off the fit at [lindex $points $i 0] Hz)"
+        }
+    }
+
+    set f0 [expr {$reference * ($c / $a) ** 0.25}]
+    if {$f0 <= [lindex $points $first 0] || $f0 >= [lindex $points $final 0]} {
+        error "f0q: the fitted corner $f0 Hz lies outside the points it was fitted to"
+    }
+    set q [expr {sqrt($p / ($b + 2.0 * $p))}]
+
+    # read the DC gain where the response is flat, below a thirtieth of f0
+    # A second-order lowpass of Q above 0.5 stays within 0.01 dB of its DC gain there.
+    set dc_gain_db [expr {20.0 * log10([lindex $magnitudes 0])}]
+    set flat 0
+    for {set i 0} {$i <= $last && [lindex $points $i 0] <= $f0 / 30.0} {incr i} {
+        set step [expr {20.0 * log10([lindex $magnitudes $i]) - $dc_gain_db}]
+        if {abs($step) > 0.05} {
+            error "f0q: the response moves by [format %.3f $step] dB at [lindex $points $i 0] Hz, so the sweep does not start on the low-frequency plateau"
+        }
+        incr flat
+    }
+    if {$flat < 3} {
+        error "f0q: only $flat points below f0/30 = [format %.4g [expr {$f0 / 30.0}]] Hz, so the sweep does not start on the low-frequency plateau"
+    }
+
+    # check that the plateau is in phase with the input
+    set start_degrees [expr {$start_phase * 180.0 / $pi}]
+    if {abs($start_degrees) > 10.0} {
+        error "f0q: the response starts at [format %.1f $start_degrees] degrees, so it is not a non-inverting lowpass"
+    }
+
+    return [dict create dc_gain_db $dc_gain_db f0_hz $f0 q $q]
 }
 
 # Solve a 3 by 3 linear system by Cramer's rule

@@ -27,6 +27,26 @@ proc biquad {path f0 q gain {start 1e4} {stop 1e6} {perdecade 200}} {
     close $stream
 }
 
+# Write a second-order lowpass or highpass as ngspice wrdata text
+proc second_order {path kind f0 q gain {start 100} {stop 1e6} {perdecade 200}} {
+    set pi [expr {acos(-1)}]
+    set w0 [expr {2 * $pi * $f0}]
+    set stream [open $path w]
+    puts $stream " frequency       h               h"
+    set count [expr {int(round(log10($stop / $start) * $perdecade))}]
+    for {set i 0} {$i <= $count} {incr i} {
+        set f [expr {$start * 10.0 ** ($i / double($perdecade))}]
+        set w [expr {2 * $pi * $f}]
+        # H = gain w0^2 / (w0^2 - w^2 + j w w0/q), or gain (-w^2) over the same
+        set nr [expr {$kind eq "lowpass" ? $gain * $w0 * $w0 : -$gain * $w * $w}]
+        set dr [expr {$w0 * $w0 - $w * $w}]
+        set di [expr {$w * $w0 / $q}]
+        set d2 [expr {$dr * $dr + $di * $di}]
+        puts $stream [format " %.8e %.8e %.8e" $f [expr {$nr * $dr / $d2}] [expr {-$nr * $di / $d2}]]
+    }
+    close $stream
+}
+
 # Add two responses point by point
 proc sum {first second} {
     set total {}
@@ -168,6 +188,106 @@ test f0q-6.3 {a garbled frequency fails} -body {
     biquad $scratch/k.txt 100e3 5 1.0
     f0q::magnitude_at [f0q::read_ac $scratch/k.txt] abc
 } -returnCodes error -match glob -result {*not a positive number*}
+
+test f0q-7.1 {known lowpass: DC gain, f0 and Q} -body {
+    second_order $scratch/lp_a.txt lowpass 100e3 5 1.0
+    set r [f0q::measure_lowpass [f0q::read_ac $scratch/lp_a.txt]]
+    list [near [dict get $r dc_gain_db] 0 0.001] [near [dict get $r f0_hz] 100e3 1] [near [dict get $r q] 5 0.001]
+} -result {1 1 1}
+
+test f0q-7.2 {half the frequency, half the Q, half the gain} -body {
+    second_order $scratch/lp_b.txt lowpass 50e3 2.5 0.5
+    set r [f0q::measure_lowpass [f0q::read_ac $scratch/lp_b.txt]]
+    list [near [dict get $r dc_gain_db] -6.0206 0.001] [near [dict get $r f0_hz] 50e3 1] [near [dict get $r q] 2.5 0.001]
+} -result {1 1 1}
+
+test f0q-7.3 {gain above unity reads positive in dB} -body {
+    second_order $scratch/lp_c.txt lowpass 130e3 10 2.0
+    set r [f0q::measure_lowpass [f0q::read_ac $scratch/lp_c.txt]]
+    list [near [dict get $r dc_gain_db] 6.0206 0.001] [near [dict get $r f0_hz] 130e3 1] [near [dict get $r q] 10 0.002]
+} -result {1 1 1}
+
+test f0q-7.4 {two corners read in both orders} -body {
+    second_order $scratch/lp_low.txt lowpass 70e3 5 1.0
+    second_order $scratch/lp_high.txt lowpass 140e3 5 1.0
+    set low [f0q::measure_lowpass [f0q::read_ac $scratch/lp_low.txt]]
+    set high [f0q::measure_lowpass [f0q::read_ac $scratch/lp_high.txt]]
+    list [near [dict get $low f0_hz] 70e3 1] [near [dict get $high f0_hz] 140e3 1]
+} -result {1 1}
+
+test f0q-7.5 {at Q 1 f0 is the corner, not the peak near 0.71 f0} -body {
+    second_order $scratch/lp_d.txt lowpass 80e3 1 1.0
+    set r [f0q::measure_lowpass [f0q::read_ac $scratch/lp_d.txt]]
+    list [near [dict get $r f0_hz] 80e3 1] [near [dict get $r q] 1 0.001]
+} -result {1 1}
+
+test f0q-7.6 {a lowpass without a peak} -body {
+    second_order $scratch/lp_e.txt lowpass 120e3 0.6 1.0
+    set r [f0q::measure_lowpass [f0q::read_ac $scratch/lp_e.txt]]
+    list [near [dict get $r f0_hz] 120e3 1] [near [dict get $r q] 0.6 0.001]
+} -result {1 1}
+
+test f0q-7.7 {coarse sweep still lands within 1%} -body {
+    second_order $scratch/lp_f.txt lowpass 97e3 5 1.0 100 1e6 20
+    set r [f0q::measure_lowpass [f0q::read_ac $scratch/lp_f.txt]]
+    list [near [dict get $r f0_hz] 97e3 970] [near [dict get $r q] 5 0.05] [near [dict get $r dc_gain_db] 0 0.001]
+} -result {1 1 1}
+
+test f0q-8.1 {corner above the sweep fails} -body {
+    second_order $scratch/lp_g.txt lowpass 2e6 5 1.0
+    f0q::measure_lowpass [f0q::read_ac $scratch/lp_g.txt]
+} -returnCodes error -match glob -result {*corner lies outside*}
+
+test f0q-8.2 {corner below the sweep fails} -body {
+    second_order $scratch/lp_h.txt lowpass 1e3 5 1.0 1e4 1e6
+    f0q::measure_lowpass [f0q::read_ac $scratch/lp_h.txt]
+} -returnCodes error -match glob -result {*corner lies outside*}
+
+test f0q-8.3 {a sweep that starts too near the corner fails} -body {
+    second_order $scratch/lp_k.txt lowpass 100e3 5 1.0 1e4 1e6
+    f0q::measure_lowpass [f0q::read_ac $scratch/lp_k.txt]
+} -returnCodes error -match glob -result {*does not start on the low-frequency plateau*}
+
+test f0q-8.4 {a sweep that starts off the plateau fails} -body {
+    second_order $scratch/lp_m.txt lowpass 100e3 5 1.0
+    biquad $scratch/bump.txt 1e3 1 0.05 100 1e6
+    f0q::measure_lowpass [sum [f0q::read_ac $scratch/lp_m.txt] [f0q::read_ac $scratch/bump.txt]]
+} -returnCodes error -match glob -result {*does not start on the low-frequency plateau*}
+
+test f0q-8.5 {an inverted lowpass fails} -body {
+    second_order $scratch/lp_n.txt lowpass 100e3 5 -1.0
+    f0q::measure_lowpass [f0q::read_ac $scratch/lp_n.txt]
+} -returnCodes error -match glob -result {*not a non-inverting lowpass*}
+
+test f0q-8.6 {a bandpass is not a lowpass} -body {
+    biquad $scratch/lp_p.txt 100e3 5 1.0 100 1e6
+    f0q::measure_lowpass [f0q::read_ac $scratch/lp_p.txt]
+} -returnCodes error -match glob -result {*not a second-order lowpass*}
+
+test f0q-8.7 {a highpass is not a lowpass} -body {
+    second_order $scratch/lp_r.txt highpass 100e3 5 1.0
+    f0q::measure_lowpass [f0q::read_ac $scratch/lp_r.txt]
+} -returnCodes error -match glob -result {*not a second-order lowpass*}
+
+test f0q-8.8 {a missing file fails} -body {
+    f0q::measure_lowpass [f0q::read_ac $scratch/none.txt]
+} -returnCodes error -match glob -result {*no AC data file*}
+
+test f0q-8.9 {a garbled file fails} -body {
+    f0q::measure_lowpass [f0q::read_ac $cases/ac_garbled.txt]
+} -returnCodes error -match glob -result {*not a number*}
+
+test f0q-8.10 {an empty file fails} -body {
+    f0q::measure_lowpass [f0q::read_ac $cases/ac_empty.txt]
+} -returnCodes error -match glob -result {*too few*}
+
+test f0q-8.11 {seven points are too few near the corner} -body {
+    f0q::measure_lowpass [f0q::read_ac $cases/lp_short.txt]
+} -returnCodes error -match glob -result {*too few for a lowpass fit*}
+
+test f0q-8.12 {four points are too few} -body {
+    f0q::measure_lowpass {{1e2 1 0} {1e3 1 0} {1e4 1 0} {1e5 0 -5}}
+} -returnCodes error -match glob -result {*too few for a lowpass*}
 
 removeDirectory f0q_scratch
 cleanupTests
