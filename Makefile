@@ -11,7 +11,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist rtl sim cal test rules layout core model logic datasheet clean
+.PHONY: all netlist rtl sim cal test rules layout core model sweep-codes sweep-tone logic datasheet clean
 
 all: netlist rtl
 
@@ -78,7 +78,23 @@ doc/core_layout.png: build/core/core.gds doc/core_layout.py
 doc/ramp_sense_layout.png: build/ramp_sense/ramp_sense.gds doc/core_layout.py
 	$(PYTHON) doc/core_layout.py $< $@
 
-model logic datasheet:
+# run the model bench: block measurements, the model over every code, its calibration and tone,
+# and the transistors at the model's landed code
+model: all layout
+	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0
+	@cat build/signoff/poltune.sim.model/spec/table.md
+	@echo "model's line at $(CORNER): code, f0 (Hz), Q, gain (dB)"
+	@cat build/signoff/poltune.sim.model/spec/model/$(CORNER)/model_codes.txt
+
+# run the bandpass at every DAC code at the five corners beside the model's line, into doc/sweep_codes.md
+sweep-codes: all layout
+	tclsh scripts/sweep_codes.tcl $(CONFIG)
+
+# record the model's tone at f0 from 1 to 20 mV peak at CORNER, into doc/sweep_tone.md
+sweep-tone: all layout
+	tclsh scripts/sweep_tone.tcl $(CONFIG) $(CORNER)
+
+logic datasheet:
 	@echo "make $@: not built yet; see signoff/pending" >&2
 	@exit 1
 

@@ -31,7 +31,7 @@ The filter is the four-input, single-output voltage-mode biquad made of three vo
 
 ## Results
 
-The core (filter and replica) and the ramp sense are drawn, and every bench that holds them runs their extracted netlists, capacitance only; the other blocks are schematics. Each figure comes from `signoff sim signoff/poltune.toml BENCH --corner CORNER` of the bench named, run on 25 December 2026 on the circuit of this commit, and supply_current from CI's `signoff run` of that commit, which repeats them all. Open rows are listed, with their reasons, in signoff/pending.
+The core (filter and replica) and the ramp sense are drawn, and every bench that holds them runs their extracted netlists, capacitance only; the other blocks are schematics. Each figure comes from `signoff sim signoff/poltune.toml BENCH --corner CORNER` of the bench named, run on 25 December 2026 (lp, model and f0line on 26 December) on the circuit of this commit, and supply_current from CI's `signoff run` of that commit, which repeats them all. Open rows are listed, with their reasons, in signoff/pending.
 
 | Row | Limit | Value | Where | Corners | Bench |
 |---|---|---|---|---|---|
@@ -45,9 +45,12 @@ The core (filter and replica) and the ramp sense are drawn, and every bench that
 | function_typical | 95 to 105 kHz | 99.42 kHz, code 27 | extracted core and ramp sense | tt | cal |
 | function_corners | at least 4 codes inside the range | 10 (ss_hot, code 53) to 30 (ss_cold) | extracted core and ramp sense | all five | cal |
 | stability | at least 60 degrees | out loop 68.9 (ff_cold) to 72.3; replica auto-zero loop 84.6 to 87.2, read at the hold node | extracted core and ramp sense, with both loops opened in a copy of the core's netlist | all five | stab |
-| model_agreement, logic_bench, logic_reset, flow_violations, flow_setup_slack, flow_hold_slack | see the specification | not built yet: **open** | | | |
+| model_agreement | model f0 within 2% of the transistors' at the same code | 0.17%: model 99.59 kHz, transistors 99.42 kHz at code 27, where the model lands | real-number model with parameters from the extracted core and ramp sense, against the transistors' own AC | tt | model |
+| logic_bench, logic_reset, flow_violations, flow_setup_slack, flow_hold_slack | see the specification | not built yet: **open** | | | |
 | thd_stretch (stretch) | at most 1% | 0.04% | extracted core and ramp sense | tt | thd |
 | f0_calibrated_2pct_stretch (stretch) | 98 to 102 kHz | met at tt, ss_cold, ss_hot and ff_cold, missed at ff_hot (102.36 kHz) | extracted core and ramp sense | all five | cal |
+| lp_dc_gain (the project's own) | lowpass DC gain from in1 within 0.5 dB of unity | -0.0046 (ss_cold, code 55) to 0.0527 dB (ff_hot, code 11) at codes 11, 32 and 55 | extracted core and ramp sense | all five | lp |
+| f0_step_min, f0_step_max (the project's own) | each step of the model's f0 from one code to the next within 0.5 to 1.5 of its mean step | smallest step 0.935 (ff_hot) to 0.994 LSB, largest 1.005 to 1.010 LSB; one LSB is 1.34 kHz at tt | model over codes 0 to 63, from the DAC at every code and the filter at code 32 on transistors | all five | f0line |
 | filter_after_done (the project's own) | tone within 5% of its AC amplitude after done | 0.26 (ss_hot) to 1.15% (ff_hot) | extracted core and ramp sense | all five | cal |
 | core_q (signoff/core.toml) | 4 to 6 | 4.65 (ff_hot) to 5.36 (ff_cold), tails fed at 72 nA a unit | extracted core | all five | core_q |
 
@@ -80,11 +83,41 @@ You need the IHP SG13G2 kit under $PDK_ROOT, ngspice 45 with its Icarus bridge (
 | `make test` | runs the measurement tests, then `signoff run` on every configuration in signoff/ with the wall and CPU minutes of each bench run, then prints the open items, ending with a line 'N passed, N failed' |
 | `make sim BENCH=bp CORNER=ss_cold` | runs one bench at one corner; VDD and TEMP move the supply and temperature, and SAMPLES=12 adds the mismatch samples of the rows that have them |
 | `make rules GDS=build/core/core.gds CELL=core` | measures the latch-up tie distance and the wide-metal spaces of one cell of a GDS (see Kit rule check) |
+| `make model CORNER=tt` | runs the model bench: measures the blocks at the corner on transistors, runs the real-number model over every code, calibrates it with the logic, records a 5 mV tone at f0, and runs the transistors' AC at the code where the model lands; prints the row table and the model's f0, Q and gain against code |
+| `make sweep-codes` | runs the bandpass at every DAC code on transistors at the five corners, beside the model's line, and writes doc/sweep_codes.md (about 10 minutes) |
+| `make sweep-tone CORNER=tt` | records the model's tone at f0 from 1 to 20 mV peak and writes doc/sweep_tone.md (about 5 minutes) |
 | `make core` | draws the core and the ramp sense with Magic into build/core/core.gds and build/ramp_sense/ramp_sense.gds, measures their kit rules (see Kit rule check), then runs signoff/core.toml: DRC, LVS and extraction of both, the core's Q bench on the extracted netlist and the layout fault |
 
 The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, wcs passives), ff_hot (1.32 V, 70 C, bcs passives), ss_hot (1.08 V, 70 C, wcs) and ff_cold (1.32 V, 0 C, bcs). The last two are the extremes of gm/C that the calibration must span.
 
-make model, make logic and make datasheet are not built yet and say so.
+make logic and make datasheet are not built yet and say so.
+
+## Model
+
+model/poltune_model.sv is a real-number model of the whole IP in SystemVerilog, and the same rtl/poltune_cal.sv calibrates it. Each VDTA stage is a transconductance set by its tail current from the DAC, behind one mirror pole, and its pair current saturates at the tail as I tanh(gm v / I). C1 and C2 sit behind their rppd leads, and the nodes follow the equations of the biquad ("High-Input-Impedance Four-Input Single-Output Voltage-Mode Biquadratic Filter with Only VDTAs and Grounded Capacitors", equations 2 and 3) as poltune wires them, with VDTA3 sensing vcm against out:
+
+    Y1 v1 = GF1 (in1 - out)
+    Y2 v2 = GF2 (in3 - in2) + GS1 v1 - GS3 out
+    Yo out = GF3 (in4 - out) + GS2 v2
+
+The replica is the same stage on Crep and the capacitance on z that is not MIM. It auto-zeroes onto its hold node, which keeps the stored level plus the switch's charge step, and its ramp bends as the transistors' ramp does. The ramp sense passes the rise of z to inp by Cs/(Cs + Ct' + Cin) and puts vdd Ct/(Cs' + Ct + Cin) on inn while the step is high, and the comparator decides at the rise of cmp_clk with its offset and delay. The model runs at a fixed step of 2 ns, its inputs carry the thermal noise of the benches' 10 kOhm sources from a fixed seed, and it holds no element that the transistors lack.
+
+The model bench (`make model`, benches/model.tcl) takes every parameter from transistor runs at the corner, on the extracted core and ramp sense (benches/model_params.tcl and the decks in benches/model/): the unit tail currents at all 64 codes, each stage's transconductance and the node admittances by AC at codes 0, 21, 42 and 63, the replica in its release state, one ramp at code 32, and the ramp sense's capacitors, threshold, offset and delay. Between the fit codes each figure lies on a parabola in log tail current. The bench checks the transconductances at codes 11, 32 and 55 against fresh AC runs, runs the model over all codes, calibrates it, records a 5 mV tone at its f0 for 100 periods, and runs the transistors' AC at the code where the model lands. Only f0_err_pct is a row (model_agreement); every figure named model_* is the model's own. It takes about 2.3 minutes on one thread.
+
+| Figure at tt | Model | Transistors |
+|---|---|---|
+| transconductance at codes 11, 32 and 55 | within 0.004% of the AC runs | |
+| f0, Q and gain over codes 0 to 63 | 65.5 to 141.6 kHz, 4.61 to 5.12, 0.48 to 0.87 dB | 65.4 to 141.4 kHz, 4.58 to 5.13, 0.45 to 0.90 dB (doc/sweep_codes.md) |
+| first ramp ratio at code 32 | 17.68 | 17.67 |
+| landed code, clock cycles | 27, 78 | 27, 78 (cal bench) |
+| f0, Q and gain at the landed code | 99.59 kHz, 4.89, 0.72 dB | 99.42 kHz, 4.88, 0.71 dB |
+| f0_err_pct | 0.17% | |
+| THD of a 5 mV peak tone at f0 | 0.041% | 0.04% at 100 kHz (thd bench) |
+| tone against the model's AC response | -0.31% | |
+
+These figures come from the model bench at tt in the `make sweep-codes` run of this commit, whose model runs at the five corners land within two codes of the cal bench's landings (doc/sweep_codes.md). The long records are in doc/sweep_codes.md (the bandpass at every code at the five corners beside the model's line) and doc/sweep_tone.md (the model's THD against amplitude).
+
+The f0line bench measures the DAC at every code and the filter at code 32 on transistors, and runs the model's f0 against code. Its rows hold each step within 0.5 to 1.5 of the mean step, so a DAC bit one unit short (tests/faults/dac_msb_short.patch) fails f0_step_min at every corner.
 
 ## Kit rule check
 
@@ -118,11 +151,12 @@ Distances along x and y are exact to the database unit. In other directions LU.b
 | spice/ | the levels above: filter, replica, core, the ramp sense, poltune_ana and the top poltune |
 | layout/ | core.tcl and ramp_sense.tcl, the Magic scripts that draw the core and the ramp sense from the kit's generators with the procedures of devices.tcl, and add_extblock.py, which adds the rppd marker that Magic leaves out of the core's GDS |
 | rtl/ | poltune_cal, the calibration logic |
-| benches/ | ngspice benches; cal.tcl, idd.tcl and stab.tcl run the calibration, supply-current and loop-gain benches, with helpers in run.tcl |
-| meas/ | the f0, Q and gain measurement from AC data, with its tests |
-| scripts/ | build helpers and the kit rule check |
+| model/ | poltune_model.sv, the real-number model, and poltune_model_bench.sv, its bench |
+| benches/ | ngspice benches; cal.tcl, idd.tcl and stab.tcl run the calibration, supply-current and loop-gain benches, model.tcl and f0line.tcl run the model's benches, model_params.tcl and the decks in model/ measure its parameters, and run.tcl holds the helpers |
+| meas/ | the bandpass and lowpass measurements from AC data and the sweep's collection, with their tests |
+| scripts/ | build helpers, the kit rule check and the long sweeps |
 | tests/ | test inputs written by the project, the kit rule tests and the planted faults |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
-| doc/ | design review and design notes |
+| doc/ | design review, design notes, and the results of the long sweeps (sweep_codes.md, sweep_tone.md) |
 
 gmdac.sch and rstring.sch are generated by gmdac.py and rstring.tcl beside them: edit the scripts. vdta.sch and strongarm.sch were first placed by one-off scripts that are not kept and have been edited as schematics since. The SPICE levels under spice/ are written by hand; build/logic/poltune_cal.spice, the logic as kit cells for the idd bench, is generated by scripts/synth_logic.tcl and scripts/gates_to_spice.tcl.

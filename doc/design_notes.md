@@ -300,3 +300,15 @@ With 12 samples at tt: the replica's ramp ratio is 13.83 to 14.77 (sigma 2.1%) a
 **The opened core first carried every cell of the netlist.** The stab bench copies the extracted core into a subcircuit of its own with VDTA3's n input and the replica stage's n input cut off their nets. Its first copy took the text from the core's header to the last .ends of the netlist, because a Tcl regular expression takes the greediness of its first quantifier, so the non-greedy body matched greedily. ngspice ignored the nested cells as redefinitions and warned, and the margins were not affected (70.09 and 85.78 degrees at tt both times). The bench now reads the core line by line up to its own .ends.
 
 **The strongarm bench took the latch's start for a decision.** Through the ramp sense the bench searches for the rise of z at which q sets, cycle by cycle. The SR latch comes out of the operating point with q and qb both at mid-supply, and at ff_hot it resolved high at the first release, before any strobe, so the bench read a flip in the first cycle and stopped with its own error. It now reads q only after the first decision, which must be low. Its idle current was first averaged during a ramp of z, while the inputs moved, and read slightly negative (-0.003 nA at tt, -0.19 nA at ss_cold). It is now averaged late in the auto-zero after the flip, with the inputs still.
+
+## Model
+
+**The mirror time constants were scaled by the tail current twice.** Every fitted figure of the first model was kept as a ratio to its stage's tail current, and the mirror time constants, kept as a product with it, were multiplied by the tail once more when they were read back. The mirror poles then sat near 1e-21 s, so the model lost the lag that the rppd leads are sized against, and at code 32 at tt it gave Q 4.16 and -0.69 dB against the transistors' 4.83 and +0.67 dB (model bench, bp sweep). The time constants are now divided by the tail current, and the model's line lies within 0.2% in f0, 0.03 in Q and 0.04 dB of the transistors' bandpass at every code at tt (doc/sweep_codes.md).
+
+**The explicit step moved the model's tone off its own AC response.** The first transient relaxed each lead capacitor toward its node over a 2 ns step, as if the node stood still, while the node moves with the capacitor. That undercharges C1 and C2 by about 5% a step, so a 100 kHz tone on the response's slope came out 14% above the model's AC figure at 2 ns and 3% at 0.5 ns. The node now sits the lead's drop above its capacitor, the capacitor takes the lead's current, and cp rides with C1 and C2 in the transient, since the lead's 2.4 kOhm is small against cp's reactance. The tone at f0 is now within 0.3% of the model's AC response at 2 ns.
+
+**The model's replica took the pair's compression twice.** The replica's gm is read by AC in its release state, with the ramp's own 15 mV across the pair, so the reading is the pair's slope there, about 4% below its slope at balance. The model's tanh law compressed it a second time, its first ramp ratio at code 32 came out 16.98 against the transistors' 17.67 at tt, and its calibration landed on code 30 against the transistors' 27. The model now takes the gm at balance whose tanh slope at that drive equals the reading, and then lands on code 27.
+
+**The z node's AC conductance bent the model's ramp too much at ff_hot.** With p and n held, z shows 6.1e-8 S at code 32 at ff_hot, which bends an 8 us ramp on 2.1 pF by about 20%. The transistors' ramp slope falls only 6% from its second clock to its eighth, so the model's ramp ratio was 16.80 against 17.71 and its calibration landed on code 31 against the transistors' 27 (model bench at the five corners). The model now scales z's conductance so that its bend at the ramp code equals the transistors' (ramp_decay, read from the slopes over the second and third and over the seventh and eighth clocks of the ramp), and keeps the AC trend against code.
+
+**Cold operating points of the DAC took a thousand Newton steps.** Each cold operating point of the analog block needed about 1100 Newton iterations with gmin stepping (1.4 s at tt), and ngspice starts every analysis cold. A DC sweep of the codes fell back to gmin stepping at steps that turn a bit off, and with the DAC's bit inverters made ideal in a scratch copy most of those failures went away. The model's parameter decks run once to an operating point and again with it as nodesets, which brings each later point to a few tens of iterations at most. Nodesets help only from a state with fewer bits on, so the DAC deck runs each quarter of the codes from its lowest code. In ngspice's control language `>` and `<` in a `let` are file redirection, so comparisons use `gt` and `lt`.
