@@ -102,22 +102,13 @@ proc f0q::measure {points} {
 
     # fit x/|H|^2 = a x^2 + b x + c with x = (f/fpeak)^2, exact for a second-order bandpass
     set reference [lindex $points $top 0]
-    set sums [lrepeat 5 0.0]
-    set moments [lrepeat 3 0.0]
+    set samples {}
     for {set i $first} {$i <= $final} {incr i} {
         lassign [lindex $points $i] frequency real imaginary
         set x [expr {($frequency / $reference) ** 2}]
-        set y [expr {$x / ($real * $real + $imaginary * $imaginary)}]
-        for {set k 0} {$k < 5} {incr k} {
-            lset sums $k [expr {[lindex $sums $k] + $x ** $k}]
-        }
-        for {set k 0} {$k < 3} {incr k} {
-            lset moments $k [expr {[lindex $moments $k] + $y * $x ** $k}]
-        }
+        lappend samples [list $x [expr {$x / ($real * $real + $imaginary * $imaginary)}]]
     }
-    lassign $sums s0 s1 s2 s3 s4
-    lassign $moments m0 m1 m2
-    lassign [f0q::solve3 [list [list $s4 $s3 $s2] [list $s3 $s2 $s1] [list $s2 $s1 $s0]] [list $m2 $m1 $m0]] a b c
+    lassign [f0q::fit_quadratic $samples] a b c
     set p [expr {$a > 0 && $c > 0 ? sqrt($a * $c) : -1}]
     if {$p <= 0 || $b + 2.0 * $p <= 0} {
         error "f0q: the response near its peak is not a bandpass"
@@ -194,22 +185,12 @@ proc f0q::measure_lowpass {points} {
     }
 
     # fit 1/|H|^2 = a x^2 + b x + c with x = (f/fcorner)^2, exact for a second-order lowpass
-    set sums [lrepeat 5 0.0]
-    set moments [lrepeat 3 0.0]
+    set samples {}
     for {set i $first} {$i <= $final} {incr i} {
-        lassign [lindex $points $i] frequency
-        set x [expr {($frequency / $reference) ** 2}]
-        set y [expr {1.0 / [lindex $magnitudes $i] ** 2}]
-        for {set k 0} {$k < 5} {incr k} {
-            lset sums $k [expr {[lindex $sums $k] + $x ** $k}]
-        }
-        for {set k 0} {$k < 3} {incr k} {
-            lset moments $k [expr {[lindex $moments $k] + $y * $x ** $k}]
-        }
+        set x [expr {([lindex $points $i 0] / $reference) ** 2}]
+        lappend samples [list $x [expr {1.0 / [lindex $magnitudes $i] ** 2}]]
     }
-    lassign $sums s0 s1 s2 s3 s4
-    lassign $moments m0 m1 m2
-    lassign [f0q::solve3 [list [list $s4 $s3 $s2] [list $s3 $s2 $s1] [list $s2 $s1 $s0]] [list $m2 $m1 $m0]] a b c
+    lassign [f0q::fit_quadratic $samples] a b c
     set p [expr {$a > 0 && $c > 0 ? sqrt($a * $c) : -1}]
     if {$p <= 0 || $b + 2.0 * $p <= 0} {
         error "f0q: the response near its corner is not a lowpass"
@@ -253,6 +234,24 @@ proc f0q::measure_lowpass {points} {
     }
 
     return [dict create dc_gain_db $dc_gain_db f0_hz $f0 q $q]
+}
+
+# Fit y = a x^2 + b x + c to {x y} samples by least squares
+proc f0q::fit_quadratic {samples} {
+    set sums [lrepeat 5 0.0]
+    set moments [lrepeat 3 0.0]
+    foreach sample $samples {
+        lassign $sample x y
+        for {set k 0} {$k < 5} {incr k} {
+            lset sums $k [expr {[lindex $sums $k] + $x ** $k}]
+        }
+        for {set k 0} {$k < 3} {incr k} {
+            lset moments $k [expr {[lindex $moments $k] + $y * $x ** $k}]
+        }
+    }
+    lassign $sums s0 s1 s2 s3 s4
+    lassign $moments m0 m1 m2
+    return [f0q::solve3 [list [list $s4 $s3 $s2] [list $s3 $s2 $s1] [list $s2 $s1 $s0]] [list $m2 $m1 $m0]]
 }
 
 # Solve a 3 by 3 linear system by Cramer's rule

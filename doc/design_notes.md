@@ -309,6 +309,6 @@ With 12 samples at tt: the replica's ramp ratio is 13.83 to 14.77 (sigma 2.1%) a
 
 **The model's replica took the pair's compression twice.** The replica's gm is read by AC in its release state, with the ramp's own 15 mV across the pair, so the reading is the pair's slope there, about 4% below its slope at balance. The model's tanh law compressed it a second time, its first ramp ratio at code 32 came out 16.98 against the transistors' 17.67 at tt, and its calibration landed on code 30 against the transistors' 27. The model now takes the gm at balance whose tanh slope at that drive equals the reading, and then lands on code 27.
 
-**The z node's AC conductance bent the model's ramp too much at ff_hot.** With p and n held, z shows 6.1e-8 S at code 32 at ff_hot, which bends an 8 us ramp on 2.1 pF by about 20%. The transistors' ramp slope falls only 6% from its second clock to its eighth, so the model's ramp ratio was 16.80 against 17.71 and its calibration landed on code 31 against the transistors' 27 (model bench at the five corners). The model now scales z's conductance so that its bend at the ramp code equals the transistors' (ramp_decay, read from the slopes over the second and third and over the seventh and eighth clocks of the ramp), and keeps the AC trend against code.
+**The z node's AC conductance bent the model's ramp too much at ff_hot.** With p and n held, z shows 6.1e-8 S at code 32 at ff_hot, which bends an 8 us ramp on 2.1 pF by about 20%. The transistors' ramp slope falls only 6% from its second clock to its eighth, so the model's ramp ratio was 16.80 against 17.71 and its calibration landed on code 31 against the transistors' 27 (model bench at the five corners). The model now scales z's conductance so that its bend at the ramp code equals the transistors' (ramp_decay, read from the slopes over the second and third and over the seventh and eighth clocks of the ramp), and keeps the AC trend against code. Its ramp ratio at ff_hot is then 17.94 against 17.71, and it lands on code 25 against the transistors' 27 (model bench at the five corners in the `make sweep-codes` run).
 
 **Cold operating points of the DAC took a thousand Newton steps.** Each cold operating point of the analog block needed about 1100 Newton iterations with gmin stepping (1.4 s at tt), and ngspice starts every analysis cold. A DC sweep of the codes fell back to gmin stepping at steps that turn a bit off, and with the DAC's bit inverters made ideal in a scratch copy most of those failures went away. The model's parameter decks run once to an operating point and again with it as nodesets, which brings each later point to a few tens of iterations at most. Nodesets help only from a state with fewer bits on, so the DAC deck runs each quarter of the codes from its lowest code. In ngspice's control language `>` and `<` in a `let` are file redirection, so comparisons use `gt` and `lt`.
