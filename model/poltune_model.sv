@@ -79,6 +79,7 @@ module poltune_model #(
     real t_cm, t_step, t_thr, replica_offset, hold_step, ramp_decay;
     int  ramp_code = -1;
     real cs, ct, cs_twin, ct_twin, c_in_p, c_in_n, cmp_offset, cmp_delay;
+    real sense_p, sense_n;  // shares of z's rise on inp and of the step on inn
     bit  loaded = 0;
 
     // state: filter nodes as deviations from vcm, stage output currents, replica and sense
@@ -92,7 +93,7 @@ module poltune_model #(
 
     // read one parameter file of 'name value ...' lines
     task automatic load(string path);
-        int fd, count, k;
+        int fd, k;
         string name;
         real re, im;
         fd = $fopen(path, "r");
@@ -169,6 +170,8 @@ module poltune_model #(
         if (fit_count == 0 || vdd <= 0 || measure_hz <= 0 || c1 <= 0 || c2 <= 0 || c_out <= 0 || r1 <= 0 || r2 <= 0)
             $fatal(1, "poltune_model: %s lacks the filter's parameters", path);
         c_fixed = c_fixed - c_rep;
+        sense_p = cs / (cs + ct_twin + c_in_p);
+        sense_n = ct / (cs_twin + ct + c_in_n);
         vcm = vdd / 2.0;
         tabulate();
         loaded = 1;
@@ -336,7 +339,8 @@ module poltune_model #(
     // coefficients of one step at the codes in use, refreshed when a code moves
     real step_s = STEP_NS * 1e-9;
     real limit [0:STAGES-1], slope [0:STAGES-1], keep [0:STAGES-1];
-    real g_v1, g_v2, g_o, g_z, keep_v1, keep_v2, keep_out;
+    real g_v1, g_v2, g_o, keep_v1, keep_v2, keep_out;
+    real g_z [0:1][0:1], keep_z [0:1][0:1];
     int  prepared_filter = -1, prepared_replica = -1;
 
     task automatic prepare(int stage, int at_code);
@@ -358,9 +362,16 @@ module poltune_model #(
         prepared_filter = at_code;
     endtask
 
+    // z's conductance by rep_on and rep_pre: the stage's output while the tail is on, the divider
+    // while it precharges
     task automatic prepare_replica(int at_code);
+        int on, pre;
         prepare(R, at_code);
-        g_z = by_code[G_Z][at_code];
+        for (on = 0; on < 2; on++)
+            for (pre = 0; pre < 2; pre++) begin
+                g_z[on][pre] = (on ? by_code[G_Z][at_code] : 0.0) + (pre ? 1.0 / r_precharge : 0.0);
+                keep_z[on][pre] = $exp(-step_s * g_z[on][pre] / (c_rep + c_fixed));
+            end
         prepared_replica = at_code;
     endtask
 
@@ -380,7 +391,7 @@ module poltune_model #(
     task automatic advance();
         int k;
         real target [0:STAGES-1];
-        real p, g, j, drive, sense_p, sense_n;
+        real p, j, drive;
 
         // hold the filter's code while the replica runs, as its tails hold their gates
         if (!rep_on) filter_code = code;
@@ -410,13 +421,8 @@ module poltune_model #(
 
         // replica z: Crep and the capacitance that is not MIM, the stage current, its output
         // conductance to t_cm, and the precharge divider
-        g = rep_on ? g_z : 0.0;
-        j = current[R] + g * t_cm;
-        if (rep_pre) begin
-            g = g + 1.0 / r_precharge;
-            j = j + v_precharge / r_precharge;
-        end
-        z = settle(z, j, g, $exp(-step_s * g / (c_rep + c_fixed)), c_rep + c_fixed);
+        j = current[R] + (rep_on ? g_z[1][0] * t_cm : 0.0) + (rep_pre ? v_precharge / r_precharge : 0.0);
+        z = settle(z, j, g_z[rep_on][rep_pre], keep_z[rep_on][rep_pre], c_rep + c_fixed);
 
         // auto-zero: n follows z through its switch, then holds with the switch's charge
         if (rep_rst) n = z;
@@ -427,8 +433,6 @@ module poltune_model #(
         was_reset = rep_rst;
 
         // ramp sense: inp carries the rise of z, inn the threshold charge while the step is high
-        sense_p = cs / (cs + ct_twin + c_in_p);
-        sense_n = ct / (cs_twin + ct + c_in_n);
         if (rep_rst) begin
             inp = t_thr;
             inn = t_thr;

@@ -75,8 +75,7 @@ module poltune_model_bench;
         @(posedge cmp_clk);
         $display("model: first ramp at code %0d, z rose %.2f mV", code, (model.z - model.z_release) * 1e3);
         $display("ramp_ratio = %.6g", (model.z - model.z_release) / (model.t_step - model.t_cm));
-        $display("threshold_ratio = %.6g", model.ct / (model.cs_twin + model.ct + model.c_in_n)
-                 * (model.cs + model.ct_twin + model.c_in_p) / model.cs);
+        $display("threshold_ratio = %.6g", model.sense_n / model.sense_p);
     end
 
     // release reset and let the logic calibrate the model
