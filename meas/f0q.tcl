@@ -45,17 +45,24 @@ proc f0q::read_ac {path} {
     return $points
 }
 
-# Find the peak, then fit a second-order bandpass to the points around it
-proc f0q::measure {points} {
-    set logs {}
-    set decibels {}
+# Return the magnitude at each point; a zero response is an error
+proc f0q::magnitudes {points} {
+    set magnitudes {}
     foreach point $points {
         lassign $point frequency real imaginary
         set magnitude [expr {hypot($real, $imaginary)}]
         if {$magnitude <= 0} {
             error "f0q: zero response at $frequency Hz"
         }
-        lappend logs [expr {log10($frequency)}]
+        lappend magnitudes $magnitude
+    }
+    return $magnitudes
+}
+
+# Find the peak, then fit a second-order bandpass to the points around it
+proc f0q::measure {points} {
+    set decibels {}
+    foreach magnitude [f0q::magnitudes $points] {
         lappend decibels [expr {20.0 * log10($magnitude)}]
     }
 
@@ -128,15 +135,7 @@ proc f0q::measure_lowpass {points} {
     if {[llength $points] < 5} {
         error "f0q: only [llength $points] points, too few for a lowpass"
     }
-    set magnitudes {}
-    foreach point $points {
-        lassign $point frequency real imaginary
-        set magnitude [expr {hypot($real, $imaginary)}]
-        if {$magnitude <= 0} {
-            error "f0q: zero response at $frequency Hz"
-        }
-        lappend magnitudes $magnitude
-    }
+    set magnitudes [f0q::magnitudes $points]
 
     # find where the phase has fallen by 90 degrees from its start
     lassign [lrange [lindex $points 0] 1 2] start_real start_imaginary
