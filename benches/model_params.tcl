@@ -154,29 +154,6 @@ proc model_params::write_nodesets {path target} {
 
 # Netlist
 
-# Return the ports and the device lines of a subcircuit, continuations joined
-proc model_params::subcircuit {path name} {
-    set stream [open $path r]
-    set text [read $stream]
-    close $stream
-    set text [regsub -all {\n\+} $text " "]
-    set ports {}
-    set lines {}
-    set inside 0
-    foreach line [split $text \n] {
-        if {!$inside} {
-            if {[regexp -nocase "^\\.subckt\\s+$name\\s+(.*)\$" $line -> ports]} {
-                set inside 1
-            }
-        } elseif {[regexp -nocase {^\.ends} $line]} {
-            return [list [string trim $ports] $lines]
-        } else {
-            lappend lines $line
-        }
-    }
-    error "model_params: no subcircuit $name in $path"
-}
-
 # Return the words of the one instance of a kit device that joins the given nets
 # The nets are the device's first two terminals, in either order.
 proc model_params::device {lines model nets} {
@@ -228,26 +205,17 @@ proc model_params::probe_core {netlist path} {
                 dict incr moved $lead
             }
         }
-        if {[string match -nocase x* [lindex $words 0]] && [llength $words] > 5 && [lindex $words 2] eq "out"
-                && [lsort [list [lindex $words 1] [lindex $words 3]]] eq [lsort {tf3 xfilter_xloop_xvdta3_fm2}]} {
-            lset words 2 out_sense
-            set line [join $words]
-            dict incr moved out_sense
-        }
         lappend result $line
     }
-    foreach port {v1_lead v2_lead out_sense} {
+    set result [cut_gate $result out {tf3 xfilter_xloop_xvdta3_fm2} out_sense]
+    foreach port {v1_lead v2_lead} {
         if {![dict exists $moved $port] || [dict get $moved $port] != 1} {
             set count [expr {[dict exists $moved $port] ? [dict get $moved $port] : 0}]
             error "model_params: $count devices moved onto $port in the core's netlist, not one; the measurement needs the extracted core"
         }
     }
-    set stream [open $path w]
-    puts $stream "* core, extracted, with the leads of C1 and C2 and the n input of VDTA3 on ports of their own"
-    puts $stream ".subckt core_probe $ports xfilter_xloop_v1 v1_lead xfilter_xloop_v2 v2_lead out_sense"
-    puts $stream [join $result \n]
-    puts $stream ".ends core_probe"
-    close $stream
+    write_subcircuit $path "core, extracted, with the leads of C1 and C2 and the n input of VDTA3 on ports of their own" \
+        core_probe "$ports xfilter_xloop_v1 v1_lead xfilter_xloop_v2 v2_lead out_sense" $result
 }
 
 # Write a copy of the extracted core with some of its inner nets on ports
@@ -262,12 +230,7 @@ proc model_params::expose_core {netlist name nets path} {
             error "model_params: no net $net in the core's netlist; the measurement needs the extracted core"
         }
     }
-    set stream [open $path w]
-    puts $stream "* core, extracted, with [join $nets {, }] on ports"
-    puts $stream ".subckt $name $ports [join $nets]"
-    puts $stream [join $lines \n]
-    puts $stream ".ends $name"
-    close $stream
+    write_subcircuit $path "core, extracted, with [join $nets {, }] on ports" $name "$ports [join $nets]" $lines
 }
 
 # Return the kit sizes of the replica's and the ramp sense's capacitors as .param lines

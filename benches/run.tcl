@@ -91,3 +91,57 @@ proc link_logic {} {
     file delete $link
     file link -symbolic $link $logic
 }
+
+# Return the ports and the device lines of a subcircuit, continuations joined
+proc subcircuit {path name} {
+    set stream [open $path r]
+    set text [read $stream]
+    close $stream
+    set text [regsub -all {\n\+} $text " "]
+    set ports {}
+    set lines {}
+    set inside 0
+    foreach line [split $text \n] {
+        if {!$inside} {
+            if {[regexp -nocase "^\\.subckt\\s+$name\\s+(.*)\$" $line -> ports]} {
+                set inside 1
+            }
+        } elseif {[regexp -nocase {^\.ends} $line]} {
+            return [list [string trim $ports] $lines]
+        } else {
+            lappend lines $line
+        }
+    }
+    error "no subcircuit $name in $path"
+}
+
+# Cut a gate off its net and give it a port of its own. The gate is the one device on the net
+# whose channel joins the two nets given.
+proc cut_gate {lines net ends port} {
+    set found 0
+    set result {}
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string match -nocase x* [lindex $words 0]] && [llength $words] > 5 && [lindex $words 2] eq $net
+                && [lsort [list [lindex $words 1] [lindex $words 3]]] eq [lsort $ends]} {
+            lset words 2 $port
+            set line [join $words]
+            incr found
+        }
+        lappend result $line
+    }
+    if {$found != 1} {
+        error "found $found devices with gate $net between $ends, not one; the bench needs the extracted core"
+    }
+    return $result
+}
+
+# Write a subcircuit under a comment line
+proc write_subcircuit {path comment name ports lines} {
+    set stream [open $path w]
+    puts $stream "* $comment"
+    puts $stream ".subckt $name $ports"
+    puts $stream [join $lines \n]
+    puts $stream ".ends $name"
+    close $stream
+}

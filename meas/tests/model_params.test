@@ -248,24 +248,24 @@ test model-6.5 {a timed decision that q had already taken fails} -body {
 } -returnCodes error -match glob -result {*before the timed decision set q*}
 
 test model-7.1 {devices are found in either terminal order, with their sizes} -body {
-    lassign [model_params::subcircuit $cases/model_core.spice ramp_sense] ports lines
+    lassign [subcircuit $cases/model_core.spice ramp_sense] ports lines
     list [model_params::size [model_params::device $lines cap_cmim {inp z}]] \
         [dict get [model_params::size [model_params::device $lines cap_cmim {step inn}]] w]
 } -result {{l 1.82e-5 w 1.82e-5} 8.3e-6}
 
 test model-7.2 {a missing device fails} -body {
-    lassign [model_params::subcircuit $cases/model_core.spice ramp_sense] ports lines
+    lassign [subcircuit $cases/model_core.spice ramp_sense] ports lines
     model_params::device $lines cap_cmim {inp inn}
 } -returnCodes error -match glob -result {*found 0 cap_cmim devices*}
 
 test model-7.3 {two devices where one must be fail} -body {
-    lassign [model_params::subcircuit $cases/model_core_twin.spice core] ports lines
+    lassign [subcircuit $cases/model_core_twin.spice core] ports lines
     model_params::device $lines cap_cmim {z vss}
 } -returnCodes error -match glob -result {*found 2 cap_cmim devices*}
 
 test model-7.4 {the probe copy moves both leads and the n input of VDTA3, and nothing else} -body {
     model_params::probe_core $cases/model_core.spice $scratch/probe.spice
-    lassign [model_params::subcircuit $scratch/probe.spice core_probe] ports lines
+    lassign [subcircuit $scratch/probe.spice core_probe] ports lines
     list [lrange $ports end-4 end] [lindex $lines 0] [lindex $lines 1] [lindex $lines 3] [lindex $lines 6]
 } -result {{xfilter_xloop_v1 v1_lead xfilter_xloop_v2 v2_lead out_sense} {X1 v1_lead xfilter_xloop_v1c vss rppd l=9u w=1u} {X2 xfilter_xloop_v2c v2_lead vss rppd l=9u w=1u} {X4 tf3 out_sense xfilter_xloop_xvdta3_fm2 vss sg13_lv_nmos ad=0.68p pd=4.68u as=0.68p ps=4.68u w=2u l=1u pre_layout=0} {X7 tf1 out xfilter_xloop_xvdta1_fm2 vss sg13_lv_nmos ad=0.68p pd=4.68u as=0.68p ps=4.68u w=2u l=1u pre_layout=0}}
 
