@@ -115,7 +115,7 @@ The model bench (`make model`, benches/model.tcl) takes every parameter from tra
 | THD of a 5 mV peak tone at f0 | 0.041% | 0.04% at 100 kHz (thd bench) |
 | tone against the model's AC response | -0.31% | |
 
-These figures come from the model bench at tt in the `make sweep-codes` run of this commit. In that run the model lands on codes 27, 32, 25, 52 and 10 at tt, ss_cold, ff_hot, ss_hot and ff_cold, against the cal bench's 27, 33, 27, 53 and 11 on transistors, and f0_err_pct is 0.15 to 0.30% at the five corners (the row holds it at tt only). The model's first ramp ratio is within 0.2% of the transistors' at four corners and 1.3% above it at ff_hot. The long records are in doc/sweep_codes.md (the bandpass at every code at the five corners beside the model's line) and doc/sweep_tone.md (the model's THD against amplitude).
+These figures come from the model bench at tt in the `make sweep-codes` run on commit 968e042 (doc/sweep_codes.md), and CI's clean-clone run of e7cfa93 gave the same f0_err_pct of 0.1721%. In that run the model lands on codes 27, 32, 25, 52 and 10 at tt, ss_cold, ff_hot, ss_hot and ff_cold, against the cal bench's 27, 33, 27, 53 and 11 on transistors, and f0_err_pct is 0.15 to 0.30% at the five corners (the row holds it at tt only). The model's first ramp ratio is within 0.2% of the transistors' at four corners and 1.3% above it at ff_hot. The long records are in doc/sweep_codes.md (the bandpass at every code at the five corners beside the model's line) and doc/sweep_tone.md (the model's THD against amplitude).
 
 The f0line bench measures the DAC at every code and the filter at code 32 on transistors, and runs the model's f0 against code. Its rows hold each step within 0.5 to 1.5 of the mean step, so a DAC bit one unit short (tests/faults/dac_msb_short.patch) fails f0_step_min at every corner.
 

@@ -301,6 +301,10 @@ With 12 samples at tt: the replica's ramp ratio is 13.83 to 14.77 (sigma 2.1%) a
 
 **The strongarm bench took the latch's start for a decision.** Through the ramp sense the bench searches for the rise of z at which q sets, cycle by cycle. The SR latch comes out of the operating point with q and qb both at mid-supply, and at ff_hot it resolved high at the first release, before any strobe, so the bench read a flip in the first cycle and stopped with its own error. It now reads q only after the first decision, which must be low. Its idle current was first averaged during a ramp of z, while the inputs moved, and read slightly negative (-0.003 nA at tt, -0.19 nA at ss_cold). It is now averaged late in the auto-zero after the flip, with the inputs still.
 
+## Build
+
+**make cal and make sim failed on a fresh clone.** Both depended on the netlists and the logic but not on the layout, so on a clone with no build folder signoff stopped with "layout of core: there is no file build/core/core.gds" (make sim BENCH=bp at tt, tried on a clone of 18e3893). Both targets now depend on layout too, and .ci/run runs `make sim BENCH=bp CORNER=tt` on the emptied build folder before anything else, which fails without that dependency.
+
 ## Model
 
 **The mirror time constants were scaled by the tail current twice.** Every fitted figure of the first model was kept as a ratio to its stage's tail current, and the mirror time constants, kept as a product with it, were multiplied by the tail once more when they were read back. The mirror poles then sat near 1e-21 s, so the model lost the lag that the rppd leads are sized against, and at code 32 at tt it gave Q 4.16 and -0.69 dB against the transistors' 4.83 and +0.67 dB (model bench, bp sweep). The time constants are now divided by the tail current, and the model's line lies within 0.2% in f0, 0.03 in Q and 0.04 dB of the transistors' bandpass at every code at tt (doc/sweep_codes.md).
