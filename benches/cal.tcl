@@ -4,7 +4,9 @@
 # SIGNOFF_NETLIST, runs benches/cal/tran.sp and benches/cal/ac.sp there, and
 # prints code, cycles, code_margin, fail, done, f0_hz, q, gain_db and
 # tone_error_pct, the error of the tone amplitude at out after done against
-# the AC response at the landed code.
+# the AC response at the landed code. At ss_cold it also runs
+# benches/cal/powerup.sp and prints powerup_code_offset, the power-up landing
+# less the settled one.
 
 source [file join [file dirname [info script]] run.tcl]
 source [file join $root meas f0q.tcl]
@@ -56,3 +58,20 @@ set amplitude [expr {([dict get $found out_high] - [dict get $found out_low]) / 
 set error [expr {100.0 * abs($amplitude - $expected) / $expected}]
 puts [format "cal: tone at out %.3f mV after done, %.3f mV from the AC response" [expr {$amplitude * 1e3}] [expr {$expected * 1e3}]]
 puts [format "tone_error_pct = %.4g" $error]
+
+# power up at ss_cold, where the DAC's bias lines settle slowest, and release reset after the wait
+if {$env(SIGNOFF_CORNER) eq "ss_cold"} {
+    set wait 100e-6
+    set powered [measures [simulate [stage cal/powerup cal_powerup [list ".param twait=$wait"]]]]
+    set powered [require_measures $powered {end_code5 end_code4 end_code3 end_code2 end_code1 end_code0 end_done end_vdd} cal_powerup]
+    set powerup_code [landed_code $powered $half]
+    set powerup_done [expr {[dict get $powered end_done] > $half}]
+    puts [format "cal: released %.0f us after a 2 us supply ramp, landed on code %d, done %d" [expr {$wait * 1e6}] $powerup_code $powerup_done]
+    puts "powerup_code = $powerup_code"
+    puts "powerup_done = $powerup_done"
+    if {$powerup_done} {
+        puts "powerup_code_offset = [expr {$powerup_code - $code}]"
+    } else {
+        puts "cal: done never rose after power-up, so no offset"
+    }
+}

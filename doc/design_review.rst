@@ -402,3 +402,9 @@ case says so.
        the specification; the design notes say what the calibration's
        tracking rests on.
      - none
+   * - E8
+     - rst_n released 8.3 us after a supply ramp lands far high at every
+       corner, since the DAC's bias lines are still settling.
+     - blocks f0_calibrated
+     - The Ports section asks for a 100 us wait before the release.
+     - powerup_code (cal, ss_cold)

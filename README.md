@@ -31,7 +31,7 @@ The filter is the four-input, single-output voltage-mode biquad made of three vo
 
 ## Results
 
-The core (filter and replica) and the ramp sense are drawn, and every bench that holds them runs their extracted netlists, capacitance only; the other blocks are schematics. Each figure comes from `signoff sim signoff/poltune.toml BENCH --corner CORNER` of the bench named, run on 25 December 2026 (lp, model and f0line on 26 December) on the circuit of this commit, and supply_current from CI's `signoff run` of that commit, which repeats them all. Open rows are listed, with their reasons, in signoff/pending.
+The core (filter and replica) and the ramp sense are drawn, and every bench that holds them runs their extracted netlists, capacitance only; the other blocks are schematics. Each figure comes from `signoff sim signoff/poltune.toml BENCH --corner CORNER` of the bench named, run on 25 December 2026 (lp, model, f0line and powerup_code on 26 December) on the circuit of this commit, and supply_current from CI's `signoff run` of that commit, which repeats them all. Open rows are listed, with their reasons, in signoff/pending.
 
 | Row | Limit | Value | Where | Corners | Bench |
 |---|---|---|---|---|---|
@@ -52,6 +52,7 @@ The core (filter and replica) and the ramp sense are drawn, and every bench that
 | lp_dc_gain (the project's own) | lowpass DC gain from in1 within 0.5 dB of unity | -0.0046 (ss_cold, code 55) to 0.0527 dB (ff_hot, code 11) at codes 11, 32 and 55 | extracted core and ramp sense | all five | lp |
 | f0_step_min, f0_step_max (the project's own) | each step of the model's f0 from one code to the next within 0.5 to 1.5 of its mean step | smallest step 0.935 (ff_hot) to 0.994 LSB, largest 1.005 to 1.010 LSB; one LSB is 1.34 kHz at tt | model over codes 0 to 63, from the DAC at every code and the filter at code 32 on transistors | all five | f0line |
 | filter_after_done (the project's own) | tone within 5% of its AC amplitude after done | 0.26 (ss_hot) to 1.15% (ff_hot) | extracted core and ramp sense | all five | cal |
+| powerup_code (the project's own) | after a 2 us supply ramp and a reset release 100 us later, the same code as the deck that starts settled | code 33 against 33 | extracted core and ramp sense, logic co-simulated | ss_cold | cal |
 | core_q (signoff/core.toml) | 4 to 6 | 4.65 (ff_hot) to 5.36 (ff_cold), tails fed at 72 nA a unit | extracted core | all five | core_q |
 
 ## Ports
@@ -69,7 +70,9 @@ The core (filter and replica) and the ramp sense are drawn, and every bench that
 | fail | output | high with done when the search ended at code 0 or 63 |
 | code0 to code5 | output | the landed DAC code (32 during reset) |
 
-Hold rst_n low while the supply ramps, and release it only once ibias and clk are valid. Without a clock the filter stays at the reset code.
+Hold rst_n low while the supply ramps, and release it no sooner than 100 us after vdd and ibias are both valid, with clk running. The same wait applies each time the supply returns after a power-down. A release sooner than that makes the search land far high, because the DAC's gate and cascode lines, fed by ibias/20 and about ibias/40, are still settling, so the tails are below their final current when the first bits are decided. The cal bench checks the wait at ss_cold, where those lines settle slowest. After a 2 us supply ramp and a release 100 us later, its search lands on the same code as in a circuit that starts settled (powerup_code row). The same case, run once outside CI at the other four corners, also landed on their settled codes. Without a clock the filter stays at the reset code.
+
+The landed code sets f0 only at the temperature and supply of its calibration. With ibias held constant, f0 at a held code falls as the temperature rises, because the pairs' gm goes as their tail current over n UT, and it also moves with the supply. Release rst_n again after either has moved. In the bandpass sweep over every code (`make sweep-codes`, extracted core), code 33, where ss_cold lands, gives 81.8 kHz at ss_hot, and code 27, where ff_hot lands, gives 125.7 kHz at ff_cold.
 
 The output at out is not valid from reset release until about 66 us after done. During the search the filter tails are held off the DAC's gate line on their own gate capacitance, and they droop by up to 23% at ff_hot (gmdac bench). They rejoin the line at done, and the filter then settles within about four of its time constants, the time that the filter_after_done row allows.
 
@@ -79,7 +82,7 @@ You need the IHP SG13G2 kit under $PDK_ROOT, ngspice 45 with its Icarus bridge (
 
 | Command | What it does |
 |---|---|
-| `make cal CORNER=tt` | takes the whole circuit from reset release to done with the logic acting, prints the landed code, the clock cycles and fail, then f0, Q and gain at that code |
+| `make cal CORNER=tt` | takes the whole circuit from reset release to done with the logic acting, prints the landed code, the clock cycles and fail, then f0, Q and gain at that code, and at ss_cold it also calibrates once after a supply ramp |
 | `make test` | runs the measurement tests, then `signoff run` on every configuration in signoff/ with the wall and CPU minutes of each bench run, then prints the open items, ending with a line 'N passed, N failed' |
 | `make sim BENCH=bp CORNER=ss_cold` | runs one bench at one corner; VDD and TEMP move the supply and temperature, and SAMPLES=12 adds the mismatch samples of the rows that have them |
 | `make rules GDS=build/core/core.gds CELL=core` | measures the latch-up tie distance and the wide-metal spaces of one cell of a GDS (see Kit rule check) |

@@ -158,6 +158,8 @@ Q now spreads by 0.12 sigma at the landed codes (0.43 before), and the largest g
 
 **With ibias off, the search ends at code 63 with fail.** A copy of the cal transient deck with the ibias source set to 0 (tt, schematic) ran from release to done: cmp_q never rose, so the search kept every bit, landed on code 63, and raised done and fail after 78 cycles. The AC step after it has no bias to measure, as expected. This is the run that covers review finding R8.
 
+**A release soon after power-up landed far high.** Every cal deck starts from the operating point with vdd and ibias at their final values, so the DAC had settled before the search began, and no bench ramped the supply. With vdd ramped from 0 V and rst_n released a few microseconds later, the search landed far above the settled code at every corner. The DAC's gate line is fed by ibias/20 through MB2 and carries the gates of MPD, MPF and every bit finger (L = 10 um), and the cascode line by about ibias/40, so the tails are still low at the first strobes and those decisions keep bits that they should drop. The circuit is unchanged, and the Ports section now asks for a wait of 100 us from a valid supply and ibias to the release. benches/cal/powerup.sp ramps vdd, the kit buffers' supply and ibias from 0 in 2 us with the clock running and rst_n low, and releases rst_n 100 us after the ramp. At ss_cold it is part of the cal bench, and the powerup_code row holds its landing to the code of the settled deck. In `signoff sim` of cal with that case run at all five corners (extracted core and ramp sense, logic co-simulated), it landed on 27, 33, 27, 53 and 11 at tt, ss_cold, ff_hot, ss_hot and ff_cold, the settled codes, with done 77.5 us after the release. The run adds about 5.5 minutes on one thread at ss_cold.
+
 **Raising the ramp sense's gain did not lower the comparator's offset at z.** Removing the StrongARM's 0.25 pF sampling capacitors (CP, CN) raised the gain from z to inp - inn from 0.497 to 0.509 over the five corners to 0.655 to 0.678 (cal bench), and the trip stayed at vdd Ct/Cs within 0.03% (scratch deck of the ramp sense and comparator alone, z on 2.3 pF charged by a current source, trip found by bisection of the ramp at each corner). The comparator's offset referred to z did not follow. With only the comparator's devices carrying mismatch, 12 samples at tt gave 2.26 mV sigma before and 2.30 mV after (scratch deck, same seeds). Doubling Cs, Ct and their twins instead (gain 0.63) gave 1.96 mV, and both changes together (gain 0.74) gave 2.17 mV. Split by group, the latch devices M3 to M6 carried 2.14 mV, the input pair 0.67 mV and the sampling switches 0.07 mV. The latch's offset referred to the input grows with the input level (one sample with driven inputs at tt: 0.23 mV at 0.75 V, 0.78 mV at 0.96 V, 1.17 mV at 1.05 V), and the larger threshold swing that comes with a larger gain lifts that level, so the gain bought nothing. t_thr now sets only that level, so it moved from string unit 443 to 340, and the inputs sit at 0.81 V at the decision instead of 1.01 V (tt). The comparator's offset at z is then 1.50 mV sigma without the capacitors and 1.59 mV with them (same deck and seeds), and the decision takes 14 to 22 ns over the corners. Tying the gates to inp and inn and dropping the input switches as well kicked inp by 0.47 V and z by 84 mV during the decision, so the switches stay.
 
 **z lost 3.7% of its capacitance with the sampling capacitors, so Ct grew.** Cs loads z in series with the comparator's input, and an AC run of the release state on the extracted core gave 2.376 pF on z before and 2.293 pF after at tt (3.4 to 3.9% over the corners). The replica then ramps faster and the search lands lower, so Ct and its twin went from 8.25u to 8.40u. With 8.40u the cal bench (cal5_e3) landed 0.19 to 0.47% higher than before at the five corners, read from where the last three decisions cross the threshold, and Ct was trimmed to 8.385u. With that size and the wide string below, every corner lands on the code of f0 attempt 4 (cal5_e4), and where the decisions cross the threshold lies within -0.27 to +0.03% of it. On the core before its dummy ring and with the ramp sense undrawn, twelve samples at tt (cal12) gave 98.63 to 103.49 kHz, mean 100.68 kHz and sigma 1.40 kHz, against 97.73 to 102.47 kHz, mean 100.07 kHz and sigma 1.51 kHz before. Five samples land on the codes that they had, since the core and the DAC draw the same values, and the others moved because the comparator and the string now draw new ones. The mean's rise comes from those draws and not from the threshold, so Ct was not trimmed on it.
